@@ -1,0 +1,46 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG := signoff/bandtrim_clock.toml
+CORNER ?= tt
+VDD ?= 1.8
+TEMP ?= 27
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: all tables kit rtl tb test check signoff model sweep datasheet layout clean
+
+all: kit rtl
+
+-include mk/logic.mk
+
+tables:
+	$(PYTHON) tools/tables.py --out tables
+
+# run-time copy of the one kit cell that loads CLK_OUT in the benches
+kit: build/kit/sky130_fd_sc_hd__dlclkp_1.spice
+
+build/kit/sky130_fd_sc_hd__dlclkp_1.spice: $(KIT_CELLS)
+	mkdir -p $(dir $@)
+	awk '/^\.subckt sky130_fd_sc_hd__dlclkp_1 /{keep=1} keep{print} keep&&/^\.ends/{exit}' $< > $@
+	grep -q '^\.ends' $@
+
+tb: kit rtl
+	signoff sim $(CONFIG) clock --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+
+test: kit rtl
+	$(PYTHON) -m pytest -q
+
+signoff: kit rtl
+	signoff run $(CONFIG)
+
+model sweep datasheet layout:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build
+
+# the project's test command: unit tests, then every sign-off configuration, whole
+check: kit rtl
+	$(PYTHON) -m pytest -q
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; exit $$status
