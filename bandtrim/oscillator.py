@@ -6,7 +6,7 @@ import numpy as np
 
 from bandtrim import measure
 
-SETTLE = 2.5e-6  # from the start of the transient; enable comes at 0.5 us
+SETTLE = 3e-6  # from the start of the transient; enable comes at 0.5 us
 
 
 def figures(path, vdd):

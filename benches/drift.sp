@@ -26,8 +26,8 @@ foreach step 1 2 3 4 5
   set trial = "$&trial"
   alterparam code=$trial
   reset
-  tran 0.2n 6u
-  meas tran tspan trig v(clk_out) val=0.8 td=2.5u rise=1 targ v(clk_out) val=0.8 td=2.5u rise=13
+  tran 0.5n 6u
+  meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
   let f = 12 / tspan
   echo "trial code $trial: $&f Hz"
   if f < 97 / 8u
@@ -40,15 +40,15 @@ end
 * TEMPERATURE SWEEP AT THAT CODE
 alterparam code=$code
 reset
-tran 0.2n 6u
-meas tran tspan trig v(clk_out) val=0.8 td=2.5u rise=1 targ v(clk_out) val=0.8 td=2.5u rise=13
+tran 0.5n 6u
+meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
 let f = 12 / tspan
 set f27 = "$&f"
 set worst = 0
 foreach celsius -20 0 55 85 110
   option temp=$celsius
-  tran 0.2n 6u
-  meas tran tspan trig v(clk_out) val=0.8 td=2.5u rise=1 targ v(clk_out) val=0.8 td=2.5u rise=13
+  tran 0.5n 6u
+  meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
   let f = 12 / tspan
   let change = 100 * abs(f / $f27 - 1)
   echo "at $celsius C: $&f Hz, $&change %"

@@ -5,8 +5,11 @@ VEN en 0 {vdd}
 IIB 0 ib {ib0}
 XSUPPLY vdd 0 en ib vclk vlow pseudo_supply
 XCORE vclk vlow 0 en chg ph phb out relax_core
-VCHG chgs 0 0.5
-RCHG chgs chg 10k
+VCHG chgm 0 dc 0.5 pwl(0 0.3 2u 0.3 12u 1.0 22u 0.3)
+* charge-rate ramp for the droop transient, after the slow triangle
+VFAST chgs chgm dc 0 pwl(0 0 25u 0 25.4u 0.7)
+* 1 kOhm keeps CHG near the source value while the discharge resistor is connected
+RCHG chgs chg 1k
 CPH ph 0 5f
 CPHB phb 0 5f
 COUT out 0 4f
@@ -23,21 +26,17 @@ IINJG 0 xsupply.g dc 0 ac 0
 set num_threads=1
 
 * TRIP POINTS
-dc vchg 0.3 1.0 2m
+* slow triangle on CHG; the AC points below use the DC value of the same source
+tran 5n 22u
 let half = 0.5*v(vclk)
-meas dc vh find v(chgs) when v(xcore.v1)=half rise=1
+meas tran vh find v(chg) when v(xcore.v1)=half rise=1
+meas tran vl find v(chg) when v(xcore.v1)=half fall=1
 set vh = "$&vh"
-dc vchg 1.0 0.3 -2m
-let half = 0.5*v(vclk)
-meas dc vl find v(chgs) when v(xcore.v1)=half fall=1
 set vl = "$&vl"
 echo "trip points $vh $vl"
 
 * LOOP GAIN
 * h1 with the current injected at VCLK, h2 with it injected at the pass gate
-define tloop(h1, h2) -h1*h2
-set pm = ( 180 180 180 )
-set pt = ( 1 2 3 )
 foreach k 1 2 3
   if $k = 1
     let vset = $vl - 0.05
@@ -73,11 +72,24 @@ foreach k 1 2 3
   echo "point $vs V: loop gain $&dc_gain dB, crossover $&fc Hz, margin $&pmk deg"
 end
 
+* DROOP
+* CHG rises through the high trip point at about the charging slope
+tran 1n 26u 24u
+let half = 0.5*v(vclk)
+meas tran tcross when v(xcore.v1)=half rise=1
+let tpre = tcross - 20n
+let tpost = tcross + 40n
+meas tran vpre find v(vclk) at=$&tpre
+meas tran vmin min v(vclk) from=$&tcross to=$&tpost
+let droop_mv = (vpre - vmin)*1000
+set droop = "$&droop_mv"
+
 * HEADROOM
 alter vchg dc = 0.3
 op
 let vclk_v = v(vclk)
 let headroom_v = v(vdd) - v(vclk)
+let mp1_vsd = v(vclk) - v(xsupply.d1)
 let pmw = $pm1
 if $pm2 < pmw
   let pmw = $pm2
@@ -88,5 +100,7 @@ end
 echo "phase_margin_deg = $&pmw"
 echo "vclk_v = $&vclk_v"
 echo "headroom_v = $&headroom_v"
+echo "droop_mv = $droop"
+echo "mp1_vsd_v = $&mp1_vsd"
 .endc
 .end

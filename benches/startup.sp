@@ -17,7 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(en)
-tran 0.1n 6u
+tran 0.5n 6u
 let clk_out = v(clk_out)
 let en = v(en)
 wrdata startup.dat clk_out en

@@ -24,8 +24,8 @@ foreach code 0 16 31
   foreach supply 1.6 1.8 1.95
     alterparam vdd=$supply
     reset
-    tran 0.2n 6u
-    meas tran tspan trig v(clk_out) val=0.8 td=2.5u rise=1 targ v(clk_out) val=0.8 td=2.5u rise=13
+    tran 0.5n 6u
+    meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
     let f = 12 / tspan
     echo "code $code at $supply V: $&f Hz"
     if f < $fmin

@@ -1,5 +1,7 @@
 // Single-vector wrapper of the trim logic for ngspice's d_cosim.
-`timescale 1ns / 1ps
+// A whole-nanosecond precision lets the co-simulation absorb the picoseconds by which ngspice
+// steps back after a rejected time point; a finer one reports them as time reversal errors.
+`timescale 1ns / 1ns
 
 module bandtrim_cal_cosim (
     input  logic [2:0] din,  // {en, clk_osc, clk_ref}

@@ -3,7 +3,8 @@
 XC1 CHG VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * DISCHARGE
-XMDIS DIS PH CHG VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum length, so the switch stays well below Rd at ff, 110 C, where VCLK is 0.9 V
+XMDIS DIS PH CHG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRD DIS VLOW VSS sky130_fd_pr__res_high_po_0p35 l=8
 * pulls CHG down to about one PMOS threshold while disabled, because no enable-bar exists without VDD
 XMHOLD VSS EN CHG VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -125,7 +125,7 @@ module bandtrim_cal_tb;
         bit  certain;
 
         check(done === 1'b1, "done rises");
-        check(done_time - start_time <= budget_ns,
+        check(done === 1'b1 && done_time - start_time <= budget_ns,
               $sformatf("done %.2f us after %s (budget %.1f)", (done_time - start_time) / 1000.0, start_name,
                         budget_ns / 1000.0));
         check(done_time - start_time >= 5 * 13 * 2 * REFERENCE_HALF_NS - 2 * REFERENCE_HALF_NS,
@@ -135,7 +135,8 @@ module bandtrim_cal_tb;
               $sformatf("code %0d gives %.3f MHz, error %.2f %%", code, frequency_mhz(code), error_pct));
         predict_code(ideal, certain);
         if (certain) check(int'(code) == ideal, $sformatf("code %0d as predicted", code));
-        else check(int'(code) >= ideal - 1 && int'(code) <= ideal + 1, $sformatf("code %0d within one step of %0d", code, ideal));
+        else check(int'(code) >= ideal - 1 && int'(code) <= ideal + 1,
+                   $sformatf("code %0d within one step of %0d", code, ideal));
         check(int'(code) >= lowest && int'(code) <= highest, $sformatf("code %0d in %0d..%0d", code, lowest, highest));
 
         #5000;
@@ -183,6 +184,14 @@ module bandtrim_cal_tb;
         enable_clock(1.0e9, enable_time);
         #60_000;
         check(done === 1'b0 && code === 5'd16, "code 16, done low");
+
+        // Oscillator far too fast, whose count saturates rather than wraps
+        case_name = "saturated count";
+        corner = 3.0;
+        disable_clock(3000);
+        enable_clock(START_NS, enable_time);
+        wait_for_done(START_NS + 60_000);
+        check(done === 1'b1 && code === 5'd0, $sformatf("code %0d, lowest frequency", code));
 
         // Oscillator stopping mid-search
         case_name = "oscillator stops";

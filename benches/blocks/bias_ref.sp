@@ -49,6 +49,8 @@ let idd_ua = -isup*1e6
 echo "ib_na = $&ib_na"
 echo "idac_na = $&idac_na"
 echo "idd_ua = $&idd_ua"
+let idac_ib_ratio = idac_na/ib_na
+echo "idac_ib_ratio = $&idac_ib_ratio"
 
 * IPS compliance from 0.6 V to VDD - 0.15 V
 alter vips dc=0.6
@@ -81,5 +83,19 @@ let ib_supply_pct = abs(ibh/$sibl - 1)*100
 let idac_supply_pct = abs(idh/$sidl - 1)*100
 echo "ib_supply_pct = $&ib_supply_pct"
 echo "idac_supply_pct = $&idac_supply_pct"
+
+* supply change with IPS held 0.15 V below the lower supply
+alter vips dc=1.45
+alter vsup dc=1.6
+alter vidac dc=0.8
+tran 5n 0.6u
+meas tran ibtl avg i(vips) from=0.4u to=0.6u
+set sibtl = "$&ibtl"
+alter vsup dc=1.95
+alter vidac dc=1.15
+tran 5n 0.6u
+meas tran ibth avg i(vips) from=0.4u to=0.6u
+let ib_supply_top_pct = abs(ibth/$sibtl - 1)*100
+echo "ib_supply_top_pct = $&ib_supply_top_pct"
 .endc
 .end

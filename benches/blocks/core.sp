@@ -26,24 +26,27 @@ set num_threads=1
 save v(chg) v(vclk) v(vlow) v(ph) v(out) v(xcore.v1) i(vsup)
 tran 0.05n 8u
 let vmid = 0.5*v(vclk)
-meas tran tr1 when v(out)=vmid rise=60
-meas tran tr2 when v(out)=vmid rise=90
-let f_mhz = 30/(tr2-tr1)/1e6
+meas tran tr1 when v(out)=vmid rise=15
+meas tran tr2 when v(out)=vmid rise=35
+let f_mhz = 20/(tr2-tr1)/1e6
 meas tran vclk_v avg v(vclk) from=tr1 to=tr2
 meas tran vlow_v avg v(vlow) from=tr1 to=tr2
 meas tran idd avg i(vsup) from=tr1 to=tr2
-meas tran th when v(xcore.v1)=vmid rise=80
-meas tran tl when v(xcore.v1)=vmid fall=80
+meas tran th when v(xcore.v1)=vmid rise=30
+meas tran tl when v(xcore.v1)=vmid fall=1 td=$&th
 meas tran v_high find v(chg) at=th
 meas tran v_low find v(chg) at=tl
-meas tran tph1 when v(ph)=vmid rise=80
-meas tran tph2 when v(ph)=vmid fall=80
-let t2 = tph2 - tph1
-let t2_share = t2*f_mhz*1e6
+meas tran chg_max max v(chg) from=tr1 to=tr2
+meas tran chg_min min v(chg) from=tr1 to=tr2
+meas tran tph1 when v(ph)=vmid rise=30
+meas tran tph2 when v(ph)=vmid fall=1 td=$&tph1
+let t2_share = (tph2 - tph1)*f_mhz*1e6
 let idd_ua = -idd*1e6
 echo "f_mhz = $&f_mhz"
 echo "v_high = $&v_high"
 echo "v_low = $&v_low"
+echo "chg_max = $&chg_max"
+echo "chg_min = $&chg_min"
 echo "vclk = $&vclk_v"
 echo "vlow = $&vlow_v"
 echo "t2_share = $&t2_share"
