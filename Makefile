@@ -24,7 +24,7 @@ build/kit/sky130_fd_sc_hd__dlclkp_1.spice: $(KIT_CELLS)
 	grep -q '^\.ends' $@
 
 tb: kit rtl
-	signoff sim $(CONFIG) clock --corner $(CORNER) --at vdd=$(VDD) --at temp=$(TEMP)
+	signoff sim $(CONFIG) clock --corner $(CORNER) --samples 0 --at vdd=$(VDD) --at temp=$(TEMP)
 
 test: kit rtl
 	$(PYTHON) -m pytest -q

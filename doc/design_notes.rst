@@ -98,11 +98,36 @@ Pseudo-supply and relaxation core
   discharge took 46 % of the period. A 2/0.15 switch fixed it.
 - **27 uA with EN low.** Mp1 conducted backwards from the raised pass gate into VCLK. An NMOS switch
   on Mp1's drain opens with EN low.
+- **The pass device could not shut at ff, 110 C, 1.95 V.** In the first loop the pass gate was
+  Mp1's own drain and could not rise above VCLK, so Mp1 left saturation (VSD 53 mV), the loop stopped
+  regulating and f moved 9.6 % from 1.6 to 1.95 V at ff (core bench). Mp1 now drains into a diode
+  and its current reaches the pass gate through two mirrors, so the gate swings rail to rail. This
+  also took Mp1's channel-length modulation out of the rejection: VCLK moves 0.2 to 0.8 mV from 1.6 to
+  1.95 V at tt, ss and ff (53 to 59 dB) and 3.2 mV at ss, 110 C (41 dB). Margins are 55 to 61 degrees
+  at every loop-bench point (loop bench, schematic, ideal IB).
+- **The new loop started slowly.** The pass gate was slewed by IB/2 into the compensation capacitor
+  and VCLK took about 4 us. A start-up ties the gate to a pass-unit diode fed with 8 IB until Mp1
+  first carries IB/2.
+- **The start-up oscillated with the loop.** A pull-down to the rail made VCLK overshoot and sag
+  enough to retrigger it (1.07 to 1.47 V, about 1 us period). The start-up latches once per enable
+  and clamps the gate to the diode level.
+- **Thin margin just below V_H.** At ff, 1.6 V that point showed 28 to 43 degrees with a small
+  compensation zero. RZ of 560 squares with CZ of 10 x 10 um gives 55 degrees there.
+- **Start-up of the pseudo-supply is still about 2 us.** About 0.3 us goes on IB charging the Rb
+  chain, and VCLK then ramps into 2.5 pF. At ss, 1.6 V VCLK overshoots to about 1.51 V for 0.3 us.
 - **The trigger is slow at its own currents.** At the trip point the trigger's first stage carries
   0.1 to 0.5 uA into about 6 fF while CHG ramps at about 2 mV/ns, so each decision takes 15 to 20 ns
   and CHG overshoots V_H by about 35 mV. The plan assumed 0.1 ns of delay. T2, delay and undershoot
   take 14 to 44 % of the period (core bench) against a 12 % budget. In the whole clock at tt the
   discharge phase is 22 to 26 % of the period (untrimmed bench).
+- **The low trip is slow at fs.** At fs (fast NMOS, slow PMOS) the discharge phase takes 80 % of the
+  period and mid code runs at 4.1 MHz (untrimmed bench, fs, 1.8 V, 27 C). CHG falls to about 0.49 V,
+  within a few mV of VLOW, and the trigger's weak series PMOS stack takes tens of nanoseconds to pull
+  its output up there. A wider VLOW diode lowers VLOW but does not cure it: at W = 16, 24, 48 and
+  96 um the discharge still took 72, 68, 60 and 51 % of the period at fs, while mid code at tt fell to
+  11.0 MHz at W = 96 um (untrimmed bench, scratch runs). VLOW stays at W = 6 um. The cure needs a
+  VLOW that replicates the trigger's own low trip, or a trigger whose low trip does not rest on its
+  weak PMOS stack. Until then the clock cannot trim at fs.
 - **The hysteresis targets conflict.** With the replica at an inversion coefficient of 5, VSG + VGS
   at ss, -20 C is already 1.43 V, so an inversion coefficient of 5, a 60 % share of IB Rb and VCLK at
   most 1.45 V cannot all hold. The 1.45 V headroom was kept, because the supply row rests on it. The
@@ -117,6 +142,17 @@ Pseudo-supply and relaxation core
   with a 2 us time constant, the 6 us untrimmed bench read 12.03 MHz at mid code while the settled
   clock ran at about 9.8 MHz there (clock bench, tt). The fast DAC removed the error, and the
   untrimmed bench measures from 3 us.
+
+Benches
+-------
+
+- **The short benches measure before a cold clock has settled.** untrimmed, supply and drift take
+  the frequency from 3 us after the start of a 6 us transient (EN at 0.2 or 0.5 us). At tt, -20 C,
+  1.6 V the clock only starts near 3 us and settles near 5 us (11.28 MHz from 5 to 6 us, against
+  11.41 MHz at 1.95 V), so the untrimmed bench read 10.27 MHz there and the supply figures at cold
+  points include start-up (untrimmed bench of the CI run of commit ed382d2, edge-by-edge reading
+  of its waveform). The fix is a slower start, or a later and longer window in these benches; it
+  is listed with the rows it touches.
 
 Calibration logic
 -----------------
@@ -143,3 +179,23 @@ Calibration logic
   when no limit is set, so the violation count uses slew and load only.
 - **Hold slack after extraction was thin.** With a hold margin of 0.1 ns the fast-corner hold slack
   after extraction was 0.080 ns. A margin of 0.2 ns gave 0.154 ns (flow bench).
+
+Rows still open
+---------------
+
+The figures are from the CI run of commit ed382d2. Each row stands in ``signoff/pending``.
+
+- **cal and settle at fs.** The low trip at fs is the cause (see above). Attempts so far: one, a wider
+  VLOW diode at four widths, which did not cure it.
+- **untrimmed.** Mid code spans 3.8 to 15.9 MHz over the corners and points. The passives alone
+  exceed 20 % at ss and ff (design review R4), and fs adds its slow low trip. No attempt has been
+  aimed at this row yet.
+- **untrimmed_mismatch.** 20.8 % at one of 16 samples at tt. No attempt yet.
+- **supply.** 1.6 % at ff and sf; 6.1 % at tt and 27.1 % at ss, where the bench reads the clock
+  during start-up at 1.6 V. Attempts: one, the pseudo-supply loop rework, which took the supply
+  change at ff from 9.6 % to 0.2 % in the core bench.
+- **drift.** 12.3 % at tt. The clock follows the PTAT IB, because IB Rb is only about 17 % of the
+  hysteresis, so the pseudo-supply's compensation does not yet hold. No attempt yet.
+- **startup.** 2.5 to 4.6 us. Attempts: two, the faster DAC gate line (8.3 us to 0.7 us for the DAC
+  alone) and the pseudo-supply start-up latch.
+- **model_fit and drift_model.** The model is not built yet.

@@ -29,7 +29,53 @@ The supply range is 1.6 to 1.95 V and the temperature range -20 to 110 C.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `bash .ci/run` in a fresh clone of commit ed382d2 on
+2026-12-20 (`signoff run signoff/bandtrim_clock.toml`, report in
+`build/signoff/bandtrim_clock/report.json`). Every block is a schematic with estimated wire loads;
+no layout is drawn yet. Later commits changed only `signoff/pending`, the `make tb` target, the README
+and the documents.
+The clock calibrates itself within 3 % at tt, ss, ff and sf, and at the crossings ss at 110 C and
+ff at -20 C. It does not at fs, where the trigger's low trip is too slow; that and every other row
+not met are listed with their figures in `signoff/pending`.
+
+| corner | f after calibration | code | enable to settled | supply current | start-up | supply change | loop margin | jitter (estimate) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 11.853 MHz | 12 | 47.10 us | 5.49 uA | 3.18 us | 6.1 % | 57.4 deg | 0.62 % |
+| ss, 1.6 V, -20 C | 11.857 MHz | 18 | 47.77 us | 4.57 uA | 4.63 us | 27.1 % | 60.8 deg | 0.64 % |
+| ff, 1.95 V, 110 C | 11.884 MHz | 1 | 47.10 us | 8.35 uA | 2.66 us | 1.6 % | 55.3 deg | 0.57 % |
+| sf, 1.8 V, 27 C | 11.872 MHz | 5 | 47.10 us | 5.88 uA | 2.51 us | 1.6 % | 57.6 deg | 0.66 % |
+| fs, 1.8 V, 27 C | 3.871 MHz | 31 | not settled | 4.27 uA | not measured | not measured | 56.1 deg | 0.18 % |
+| ss, 1.6 V, 110 C | 12.003 MHz | 12 | 47.10 us | 6.54 uA | | | | |
+| ff, 1.95 V, -20 C | 11.980 MHz | 31 | 47.10 us | 4.89 uA | | | | |
+
+The supply change at tt and ss and the drift include start-up: the short benches read the clock from
+3 us, before it has settled at 1.6 V and -20 C (see `doc/design_notes.rst`). The supply current rows
+of the specification hold at tt only. The sign-off table of the same run:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| calibrated frequency error from 12 MHz, whole clock on transistors with the logic in d_cosim (extracted core once drawn) | at most 3 | 1.2248 | % | tt | 1.2248 | 1.2248 | met on the schematic |
+| calibrated frequency error from 12 MHz at every corner, on transistors (extracted core once drawn) | at most 3 | 67.74 | % | fs | 0.97117 | 67.74 | missed on the schematic |
+| calibrated frequency error with device mismatch, fixed seeds | at most 3 | 0.85175 | % | tt sample 6 | 0.034587 | 0.85175 | met on the schematic |
+| enable, with the supply up, to done with the final code applied, on transistors | at most 50 |  | us |  |  |  | not measured |
+| supply current after calibration with the logic idle, averaged over a transient, on transistors | at most 6 | 5.4883 | uA | tt | 5.4883 | 5.4883 | met on the schematic |
+| stretch: supply current below 3 uA | at most 3 | 5.4883 | uA | tt | 5.4883 | 5.4883 | missed on the schematic (stretch) |
+| frequency error from 12 MHz at mid code before trim, on transistors | at most 20 |  | % |  |  |  | not measured |
+| frequency error at mid code before trim with device mismatch, fixed seeds | at most 20 | 20.776 | % | tt sample 4 | 0.93589 | 20.776 | missed on the schematic |
+| largest frequency change at a fixed code (0, 16 and 31) from 1.6 to 1.95 V, on transistors | at most 3 |  | % |  |  |  | not measured |
+| drift over -20 to 110 C at the code found at 27 C, on transistors | at most 5 | 12.306 | % | tt | 12.306 | 12.306 | missed on the schematic |
+| drift over -20 to 110 C at the code found at 27 C, from the model | at most 5 |  | % |  |  |  | not measured |
+| model prediction of the untrimmed frequency against transistors | at most 2 |  | % |  |  |  | not measured |
+| enable to a running clock within 1% of its final frequency, from the zero-current state, on transistors | at most 2 |  | us |  |  |  | not measured |
+| phase margin of the pseudo-supply feedback loop loaded by the Schmitt trigger, on transistors | at least 45 | 55.299 | deg | ff | 55.299 | 60.845 | met on the schematic |
+| stretch: cycle-to-cycle jitter, rms, an estimate from .noise | at most 0.3 | 0.66414 | % | sf | 0.17711 | 0.66414 | missed on the schematic (stretch) |
+| failed checks of the self-checking bench and the reset test with unknown outputs | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed logic over the slow and fast corners | at least 0 | 17.191 | ns | tt | 17.191 | 17.191 | met |
+| worst hold slack of the routed logic over the slow and fast corners | at least 0 | 0.154 | ns | tt | 0.154 | 0.154 | met |
+| routing violations of the logic after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| calibrated frequency error at ss, 1.6 V, 110 C, on transistors | at most 3 | 0.02829 | % | ss temp=110 | 0.02829 | 0.02829 | met on the schematic |
+| calibrated frequency error at ff, 1.95 V, -20 C, on transistors | at most 3 | 0.16999 | % | ff temp=-20 | 0.16999 | 0.16999 | met on the schematic |
+
 
 ## Setting up and testing
 
@@ -39,7 +85,10 @@ make check
 ```
 
 `make check` runs the unit tests (pytest) and then `signoff run` whole on every configuration in
-`signoff/`. `bash .ci/run` does both steps from a fresh clone and prints `signoff/pending`.
+`signoff/`. `bash .ci/run` does both steps from a fresh clone and prints `signoff/pending`. A whole
+run takes about 80 minutes on 8 cores, longer than the 30 minutes we aim at, because each of the 15
+whole-clock runs (EN to 10 us after done, with the logic in d_cosim) takes about 25 minutes of
+ngspice on one core.
 
 The project needs these tools on the machine: `signoff` (the sign-off command; the last line of its
 output is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code
