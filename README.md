@@ -123,6 +123,10 @@ in `requirements.txt`.
 | code[4:0] | output | DAC code, 16 at reset |
 | done | output | high once the fifth decision is acknowledged |
 
+`benches/blocks/` holds a plain deck for each block on its own (bias_ref, trim_dac, level_shifter,
+and the pseudo-supply with the relaxation core). They were run with `signoff sim` from working
+configurations that are not committed, and are not part of the sign-off run.
+
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan and the run that covers each finding.
