@@ -48,6 +48,12 @@ not met are listed with their figures in `signoff/pending`.
 | ss, 1.6 V, 110 C | 12.003 MHz | 12 | 47.10 us | 6.54 uA | | | | |
 | ff, 1.95 V, -20 C | 11.980 MHz | 31 | 47.10 us | 4.89 uA | | | | |
 
+![Calibration at tt](doc/calibration_tt.png)
+
+The plots of the calibration at tt and at ss (`doc/calibration_ss.png`) are drawn by
+`tools/plot_calibration.py` from the clock-bench waveforms of the same run. At tt the search ends at
+code 12, one step below code 13 (11.97 MHz), which the logic cleared at the threshold of 97 counts.
+
 The supply change at tt and ss and the drift include start-up: the short benches read the clock from
 3 us, before it has settled at 1.6 V and -20 C (see `doc/design_notes.rst`). The supply current rows
 of the specification hold at tt only. The sign-off table of the same run:
