@@ -6,7 +6,7 @@ VDD ?= 1.8
 TEMP ?= 27
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all tables kit rtl tb test check signoff model sweep datasheet layout clean
+.PHONY: all tables kit rtl tb test check signoff plots model sweep datasheet layout clean
 
 all: kit rtl
 
@@ -44,3 +44,11 @@ check: kit rtl
 	$(PYTHON) -m pytest -q
 	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
+
+# calibration plots from the clock-bench waveforms of the last sign-off run
+CLOCK_RUNS := build/signoff/bandtrim_clock/spec/clock
+plots:
+	PYTHONPATH=. $(PYTHON) tools/plot_calibration.py $(CLOCK_RUNS)/tt/clock.dat doc/calibration_tt.png \
+	  --title "Calibration at tt, 1.8 V, 27 C (clock bench)"
+	PYTHONPATH=. $(PYTHON) tools/plot_calibration.py $(CLOCK_RUNS)/ss/clock.dat doc/calibration_ss.png \
+	  --vdd 1.6 --title "Calibration at ss, 1.6 V, -20 C (clock bench)"

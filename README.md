@@ -51,7 +51,7 @@ not met are listed with their figures in `signoff/pending`.
 ![Calibration at tt](doc/calibration_tt.png)
 
 The plots of the calibration at tt and at ss (`doc/calibration_ss.png`) are drawn by
-`tools/plot_calibration.py` from the clock-bench waveforms of the same run. At tt the search ends at
+`tools/plot_calibration.py` (`make plots`) from the clock-bench waveforms of the same run. At tt the search ends at
 code 12, one step below code 13 (11.97 MHz), which the logic cleared at the threshold of 97 counts.
 
 The supply change at tt and ss and the drift include start-up: the short benches read the clock from
