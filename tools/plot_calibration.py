@@ -27,20 +27,22 @@ def main():
     time = waves["time"]
     half = args.vdd / 2
     enable = measure.first_rise(time, waves["en"], half)
-    edges = measure.crossings(time, waves["clk_out"], half)
 
     starts = np.arange(enable, time[-1] - WINDOW, WINDOW)
     frequency = []
     for start in starts:
-        inside = edges[(edges >= start) & (edges < start + WINDOW)]
-        frequency.append((len(inside) - 1) / (inside[-1] - inside[0]) / 1e6 if len(inside) > 2 else np.nan)
+        try:
+            frequency.append(measure.frequency(time, waves["clk_out"], half, start, start + WINDOW) / 1e6)
+        except measure.MeasurementError:
+            frequency.append(np.nan)  # the clock has not started yet
     codes = [measure.code_at(time, [waves[bit] for bit in BITS], start + WINDOW / 2, half) for start in starts]
     done = measure.first_rise(time, waves["done"], half)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
     micro = (starts + WINDOW / 2 - enable) * 1e6
     top.plot(micro, frequency, color="tab:blue")
-    top.axhspan(12 * 0.97, 12 * 1.03, color="tab:green", alpha=0.15, label="12 MHz +-3 %")
+    target = measure.TARGET_HZ / 1e6
+    top.axhspan(target * 0.97, target * 1.03, color="tab:green", alpha=0.15, label="12 MHz +-3 %")
     top.axvline((done - enable) * 1e6, color="grey", linestyle="--", label="done")
     top.set_ylabel("f (MHz)")
     top.legend(loc="lower right", fontsize=8)
