@@ -6,9 +6,9 @@ VDD ?= 1.8
 TEMP ?= 27
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all tables kit rtl tb test check signoff plots model sweep datasheet layout clean
+.PHONY: all tables kit rtl gds tb test check signoff plots crossings model sweep datasheet layout clean
 
-all: kit rtl
+all: kit rtl gds
 
 -include mk/logic.mk
 
@@ -32,7 +32,23 @@ test: kit rtl
 signoff: kit rtl
 	signoff run $(CONFIG)
 
-model sweep datasheet layout:
+# each block's shortest bench at the crossings, outside CI; the table goes to doc/crossings.rst
+crossings: kit rtl
+	$(PYTHON) tools/crossings.py
+
+# the drawn core
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py
+	$(PYTHON) layout/core.py $@
+
+# the core drawn, checked (DRC, LVS, extraction, the loop on the extracted core), then the
+# untrimmed clock on the extracted core at tt
+layout: kit rtl gds
+	signoff run signoff/bandtrim_core.toml
+	signoff sim $(CONFIG) untrimmed --corner tt --samples 0
+
+model sweep datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -1,6 +1,8 @@
 """Frequency, code, settling and current measurements on ngspice waveforms."""
 
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -166,4 +168,28 @@ def post(bench, filename, figures):
             print(f"{bench}: {name} not measured: {value}", file=sys.stderr)
         else:
             print(f"{name} = {value:.6g}")
+    return 0
+
+
+# COMMAND BENCHES
+def ngspice(deck, folder, name, timeout=1200):
+    """Run one deck in folder. A non-zero exit, an error line or a failed measure is an error."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|measure.*failed", log, re.I | re.M):
+        raise MeasurementError(f"ngspice failed on {name}, see {name}.log")
+
+
+def command(bench, compute):
+    """Print a command bench's figures as 'name = value'; a failure goes to stderr with exit 1."""
+    try:
+        result = compute()
+    except (KeyError, MeasurementError, subprocess.TimeoutExpired) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
     return 0

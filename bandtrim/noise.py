@@ -8,14 +8,13 @@ as independent, so the cycle-to-cycle figure is sqrt(2) times the period jitter.
 """
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from bandtrim import measure
-from bandtrim.oscillator import SETTLE
+from bandtrim.oscillator import LEAST_PERIODS, SETTLE, STOP
 
 BOLTZMANN = 1.380649e-23
 
@@ -37,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(xdut.chg) v(xdut.ph)
-tran 0.5n 6u
+tran 0.5n {stop}
 let clk_out = v(clk_out)
 let chg = v(xdut.chg)
 let ph = v(xdut.ph)
@@ -54,9 +53,8 @@ NOISE = """jitter estimate: noise of the charge current and VCLK
 vdd vdd 0 {{vdd}} ac 1
 ven en 0 {{vdd}}
 xbias vdd 0 en ib idac bias_ref
-xsupply vdd 0 en ib vclk vlow pseudo_supply
+xcore vdd 0 en ib vclk vg chg_core ph_core phb_core out core
 xdac vdd 0 en idac c4 c3 c2 c1 c0 ph phb chg trim_dac
-xcore vclk vlow 0 en chg_core ph_core phb_core out relax_core
 vc4 c4 0 {{vdd}}
 vc3 c3 0 0
 vc2 c2 0 0
@@ -96,15 +94,6 @@ wrdata resistor_noise.dat onoise_spectrum
 """
 
 
-def run(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "error" in result.stdout.lower().replace("no error", ""):
-        raise measure.MeasurementError(f"ngspice failed on {name}, see {name}.log")
-
-
 def spectrum(path):
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
@@ -117,10 +106,10 @@ def integrate(frequency, density, kernel):
 
 
 def jitter(folder, header, netlist, root, vdd, temp):
-    run(TRANSIENT.format(header=header, netlist=netlist, root=root), folder, "transient")
+    measure.ngspice(TRANSIENT.format(header=header, netlist=netlist, root=root, stop=STOP), folder, "transient")
     waves = measure.read_waveforms(Path(folder) / "oscillator.dat", ["clk_out", "chg", "ph"])
     time, chg, ph = waves["time"], waves["chg"], waves["ph"]
-    period = 1 / measure.frequency(time, waves["clk_out"], vdd / 2, start=SETTLE, least_edges=10)
+    period = 1 / measure.frequency(time, waves["clk_out"], vdd / 2, start=SETTLE, least_edges=LEAST_PERIODS + 1)
     level = 0.5 * ph[time > SETTLE].max()
     starts = measure.crossings(time, ph, level, rising=True)
     stops = measure.crossings(time, ph, level, rising=False)
@@ -132,7 +121,7 @@ def jitter(folder, header, netlist, root, vdd, temp):
     t_discharge = np.median(stops[stops > starts[0]][: len(starts) - 1] - starts[: len(starts) - 1])
     t_charge = period - t_discharge
 
-    run(NOISE.format(header=header, netlist=netlist, mid=(v_high + v_low) / 2), folder, "noise")
+    measure.ngspice(NOISE.format(header=header, netlist=netlist, mid=(v_high + v_low) / 2), folder, "noise")
     values = dict(line.split(" = ") for line in (Path(folder) / "op.txt").read_text().splitlines())
     icharge = abs(float(values["icharge"]))
     if icharge <= 0:
@@ -162,16 +151,9 @@ def jitter(folder, header, netlist, root, vdd, temp):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        result = jitter(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.getcwd(),
-                        float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (KeyError, measure.MeasurementError, subprocess.TimeoutExpired) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.command("noise", lambda: jitter(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                                                   os.environ["SIGNOFF_NETLIST"], os.getcwd(),
+                                                   float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])))
 
 
 if __name__ == "__main__":

@@ -6,14 +6,18 @@ import numpy as np
 
 from bandtrim import measure
 
-SETTLE = 3e-6  # from the start of the transient; enable comes at 0.5 us
+# The window opens after the slowest start (ss, -20 C, 1.6 V) and holds at least 24 periods of the
+# slowest untrimmed clock; enable comes at 0.5 us.
+SETTLE = 4.5e-6
+STOP = 7.5e-6
+LEAST_PERIODS = 24
 
 
 def figures(path, vdd):
     waves = measure.read_waveforms(path, ["clk_out", "chg", "ph"])
     time, chg, ph = waves["time"], waves["chg"], waves["ph"]
     end = time[-1]
-    f = measure.frequency(time, waves["clk_out"], vdd / 2, start=SETTLE, stop=end, least_edges=10)
+    f = measure.frequency(time, waves["clk_out"], vdd / 2, start=SETTLE, stop=end, least_edges=LEAST_PERIODS + 1)
 
     # PH is high while C1 discharges; its swing is VCLK, so take half its own peak
     level = 0.5 * ph[time > SETTLE].max()

@@ -37,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(en) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-tran 0.5n 61u
+tran 0.5n 55u
 let clk_out = v(clk_out)
 let en = v(en)
 let done = v(done)

@@ -26,9 +26,9 @@ foreach step 1 2 3 4 5
   set trial = "$&trial"
   alterparam code=$trial
   reset
-  tran 0.5n 6u
-  meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
-  let f = 12 / tspan
+  tran 0.5n 7.5u
+  meas tran tspan trig v(clk_out) val=0.8 td=4.5u rise=1 targ v(clk_out) val=0.8 td=4.5u rise=25
+  let f = 24 / tspan
   echo "trial code $trial: $&f Hz"
   if f < 97 / 8u
     set code = "$trial"
@@ -40,16 +40,16 @@ end
 * TEMPERATURE SWEEP AT THAT CODE
 alterparam code=$code
 reset
-tran 0.5n 6u
-meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
-let f = 12 / tspan
+tran 0.5n 7.5u
+meas tran tspan trig v(clk_out) val=0.8 td=4.5u rise=1 targ v(clk_out) val=0.8 td=4.5u rise=25
+let f = 24 / tspan
 set f27 = "$&f"
 set worst = 0
 foreach celsius -20 0 55 85 110
   option temp=$celsius
-  tran 0.5n 6u
-  meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
-  let f = 12 / tspan
+  tran 0.5n 7.5u
+  meas tran tspan trig v(clk_out) val=0.8 td=4.5u rise=1 targ v(clk_out) val=0.8 td=4.5u rise=25
+  let f = 24 / tspan
   let change = 100 * abs(f / $f27 - 1)
   echo "at $celsius C: $&f Hz, $&change %"
   if change > $worst

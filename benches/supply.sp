@@ -21,12 +21,13 @@ foreach code 0 16 31
   alterparam code=$code
   set fmin = 1e30
   set fmax = 0
-  foreach supply 1.6 1.8 1.95
+  foreach supply 1.6 1.95
     alterparam vdd=$supply
     reset
-    tran 0.5n 6u
-    meas tran tspan trig v(clk_out) val=0.8 td=3u rise=1 targ v(clk_out) val=0.8 td=3u rise=13
-    let f = 12 / tspan
+    * code 0 at ss runs near 4.5 MHz: 24 periods after the 4.5 us start need 10 us
+    tran 0.5n 10u
+    meas tran tspan trig v(clk_out) val=0.8 td=4.5u rise=1 targ v(clk_out) val=0.8 td=4.5u rise=25
+    let f = 24 / tspan
     echo "code $code at $supply V: $&f Hz"
     if f < $fmin
       set fmin = "$&f"

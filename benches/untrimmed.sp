@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(xdut.chg) v(xdut.ph)
-tran 0.5n 6u
+tran 0.5n 7.5u
 let clk_out = v(clk_out)
 let chg = v(xdut.chg)
 let ph = v(xdut.ph)

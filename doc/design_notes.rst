@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut, with its cause and the fix we took.
-Figures name the bench and corner that gave them.
+Each entry is a design failure met while building the clock, with its cause and the fix we took.
+Figures name the bench and corner that gave them. "First cut" is the design signed off at commit
+ed382d2; "second cut" is the present one. Scratch decks are plain ngspice decks built from the same
+corner header as ``signoff sim``; they are not committed.
 
 Current reference
 -----------------
@@ -37,6 +39,33 @@ Current reference
 - **Start-up got slower.** The larger output devices and the kick timing give a start of 1.2 to
   1.7 us (bias bench), against 0.24 to 0.77 us before. The whole clock then starts in 2.31 us at tt
   (startup bench), against the 2 us row. The next step is a kick that ends on a current level.
+
+- **Start-up, second cut.** The first cut took 1.6 to 3.0 us to bring IB within 1 % (bias bench).
+  The regulated-cascode amplifier and its bias branch were removed (50 nA, and 68 fF off GN), IB and
+  the DAC twin use small LVT cascodes gated from GP, and the kick was retuned. IB now settles in 0.50
+  to 1.33 us over the corners and crossings (bias bench), still above the 0.5 us we aimed at. The
+  slow pole is GP, where the IB and DAC-twin outputs (2 x 36 um2, about 265 fF) hang on a 140 nA
+  diode: 250 to 300 ns. About 60 kick sizings, a kick ended by a detector, a current-boost kick and
+  cross-coupling capacitors did not bring every point below 1.17 us without slowing IDAC.
+- **IDAC lagged IB by up to 1.4 us.** The L = 18 um units put 0.83 pF on GD. Small degenerated units
+  (7 against 12, W = 0.42 L = 2, about 0.16 V across equal 90 um segments) follow within 0.1 us.
+- **Units left in triode.** The degenerated mirror ran its units at 0.03 to 0.06 V. Wide LVT
+  cascodes (W = 4 and 6 um, L = 0.5) give 0.11 V.
+- **IB's departure from PTAT over R.** IB rises from -9.6 % to +13.3 % against PTAT over R from -20
+  to 110 C at tt (bias bench). The cause is the length mix of the PMOS mirror (L = 2 um core, L = 4
+  um outputs), not the NMOS pair: with one length it falls to -3.2 / +3.5 %.
+- **Mismatch draws follow netlist order.** The kit draws mismatch per instance in netlist order, so
+  the same pair read 2.2 % and 3.1 % over 48 seeds in two netlists. The IDAC/IB sigma is 2.5 % over
+  64 seeds at tt; a per-device sensitivity estimate gives the same.
+
+- **The deliberate non-PTAT term.** The terms bench (below) showed the drift at tt following the
+  charge current, which rose with IB, faster than the hysteresis and the discharge. The DAC twin
+  XMOD went from the IB output's W/L = 8.9/4 to 4.45/2: at the mirror's own length it stays near
+  PTAT, while IB at L = 4 bends away from it, so IDAC/IB falls about 0.12 %/K. At tt, code 16, on the
+  extracted core this took the clock from 10.22 / 10.89 / 11.48 MHz to 11.06 / 11.47 / 11.60 MHz at
+  -20 / 27 / 110 C (-6.2 / +5.4 % to -3.5 / +1.2 %; terms bench). The price is matching: the twin
+  has 8.9 um2 against 36 um2, so the IDAC/IB sigma rises by about 1.6 times (from 2.5 % over 64
+  seeds; not rerun), which calibration removes and untrimmed_mismatch does not.
 
 Trim DAC
 --------
@@ -76,6 +105,48 @@ Trim DAC
   drift row.
 - **A subcircuit parameter named ln** collides with ngspice's ln() and fails with a Formula() error.
 
+- **The first cut's DAC drew about 2.5 uA.** Its gate-line buffer alone took 0.57 uA, and the
+  short reference and base units (L = 5 to 5.5 um against L = 20 um bits) moved the code-16 current
+  +2 % at -20 C and -6 % at 110 C. The second cut uses one device and length for reference, base,
+  loop diode and units (I(16)/IREF moves at most 0.37 % from -20 to 110 C at any corner), one
+  cascode per bit, and a proportional gate-line loop that takes 5 % of IREF. It has 78 transistors
+  against about 180, draws 73 nA beside its steered current at tt, and cut the CPU time of a 7.5 us
+  untrimmed run from 123 s to 81 s (DAC bench and a scratch untrimmed deck, tt).
+- **Unit drains collapsed below VSS when the gate line fell.** An L = 20 um unit has about -14 fF of
+  drain charge to gate and almost no drain capacitance, so a falling gate line drags the cascode
+  source down by volts. The cascode gates are held at VDD while EN is low, and the gate line rests
+  just above its level with no current.
+- **The gate loop rings above a gain of about 6.** The long reference's drain charge reaches IREF
+  as a false missing current (45 degrees at a gain of 8, 8 degrees at 12). The gain is 4, with 67
+  to 69 degrees at tt, ss, ff and sf.
+- **A precharged IREF pin blinded the loop for 0.4 us**, with the reference cascode in triode. IREF
+  is no longer precharged.
+- **The loop's share drifted with temperature** through DIBL between the sense diode and the
+  pull-down; an LVT cascode over the sense diode fixed it.
+- **Supply and charge per phase.** L = 0.35 um cascodes hold I(16)/IREF within 0.24 % from 1.6 to
+  1.95 V at ss; L = 1 um steering switches keep the charge per phase within -0.33 to -0.51 % of the
+  static current at 12 MHz, against -0.9 to -1.3 % at L = 0.35 um.
+- **The DAC settles in 0.86 to 2.32 us, not 1 us** (DAC bench, with IREF flowing; 3.0 us at sf,
+  -20 C when IREF starts with it). The gain of 4 lets the gate line slew at only 0.3 to 0.6 V/us.
+  Five attempts failed: a slew boost keyed on the error (overshoot, and states it could not leave),
+  a short-reference kick (the two references differ by 9 to 25 % over the corners), a Miller lead
+  capacitor (unstable), a gate-line level detector (overshoot), and an approach from below (a 14 to
+  90 uA surge and a second stable state). It is the larger part of the start-up row's miss.
+- **Span and mid code.** The second cut's decisions fix about a third of the period (see below), so
+  the DAC's current span must be wider than the frequency span. base_units = 9 gives I(0)/I(16) =
+  0.36 and I(31)/I(16) = 1.6. On the schematic core reference_units = 7 (I(16) = 3.6 IREF) let ss at
+  -20 C, 1.6 V reach 12 MHz at code 31. The drawn core is slower (see the layout notes), and there
+  ss at -20 C reached only 10.2 MHz at code 31 with the old DAC twin; the twin of the next entry
+  brought it to 14.4 MHz, and reference_units = 9 (I(16) = 2.8 IREF) gives 13.4 MHz there, below 7
+  MHz at ff, 110 C, code 0 (scratch deck, extracted core).
+- **Every unit draws at every code, so the reference sets the supply current.** Idle units steer to
+  the dump, so the DAC's draw follows IREF and reference_units, not the code. With the L = 2 twin at
+  reference_units = 7 the whole clock drew 5.95 to 6.04 uA at tt, codes 12 to 14 (11.75 to 12.28
+  MHz), over the 6 uA row; at 9 units 5.39 uA at code 13 and 5.50 uA at code 16 (11.48 MHz); at 10
+  units 5.16 and 5.27 uA, with mid code at 10.91 MHz (scratch deck, extracted core, tt). Nine units
+  keep mid code within 5 % at tt; the supply current at the code found stays above the 5.4 uA we
+  aimed at (see the rows still open).
+
 Level shifter
 -------------
 
@@ -85,74 +156,456 @@ Level shifter
 Pseudo-supply and relaxation core
 ---------------------------------
 
-- **Trigger gates loaded CHG.** Six long trigger units added about 350 fF to CHG and the period
-  reached 340 ns. The trigger uses L = 1 um units, two of them, with a strength ratio of 3.
-- **VLOW too close to V_L.** The discharge crawled (T2 of 60 to 85 ns). A wider VLOW diode fixed it.
-- **VCLK ripple.** With 1.7 pF of decoupling and a slow loop VCLK rippled by 80 mV. 2.5 pF and
-  compensation fixed it.
-- **Loop margin of 13 degrees.** The pass gate and VCLK form two high-impedance poles. A series RC at
-  the pass gate gave 50 to 54 degrees at tt and ss (loop bench).
-- **Slow start of the pseudo-supply.** IB alone slewed the compensation network. The pass gate is
-  pulled low until VCLK passes one threshold.
-- **Weak discharge switch at ff, 110 C.** With VCLK near 0.9 V the switch barely turned on and the
-  discharge took 46 % of the period. A 2/0.15 switch fixed it.
-- **27 uA with EN low.** Mp1 conducted backwards from the raised pass gate into VCLK. An NMOS switch
-  on Mp1's drain opens with EN low.
-- **The pass device could not shut at ff, 110 C, 1.95 V.** In the first loop the pass gate was
-  Mp1's own drain and could not rise above VCLK, so Mp1 left saturation (VSD 53 mV), the loop stopped
-  regulating and f moved 9.6 % from 1.6 to 1.95 V at ff (core bench). Mp1 now drains into a diode
-  and its current reaches the pass gate through two mirrors, so the gate swings rail to rail. This
-  also took Mp1's channel-length modulation out of the rejection: VCLK moves 0.2 to 0.8 mV from 1.6 to
-  1.95 V at tt, ss and ff (53 to 59 dB) and 3.2 mV at ss, 110 C (41 dB). Margins are 55 to 61 degrees
-  at every loop-bench point (loop bench, schematic, ideal IB).
-- **The new loop started slowly.** The pass gate was slewed by IB/2 into the compensation capacitor
-  and VCLK took about 4 us. A start-up ties the gate to a pass-unit diode fed with 8 IB until Mp1
-  first carries IB/2.
-- **The start-up oscillated with the loop.** A pull-down to the rail made VCLK overshoot and sag
-  enough to retrigger it (1.07 to 1.47 V, about 1 us period). The start-up latches once per enable
-  and clamps the gate to the diode level.
-- **Thin margin just below V_H.** At ff, 1.6 V that point showed 28 to 43 degrees with a small
-  compensation zero. RZ of 560 squares with CZ of 10 x 10 um gives 55 degrees there.
-- **Start-up of the pseudo-supply is still about 2 us.** About 0.3 us goes on IB charging the Rb
-  chain, and VCLK then ramps into 2.5 pF. At ss, 1.6 V VCLK overshoots to about 1.51 V for 0.3 us.
-- **The trigger is slow at its own currents.** At the trip point the trigger's first stage carries
-  0.1 to 0.5 uA into about 6 fF while CHG ramps at about 2 mV/ns, so each decision takes 15 to 20 ns
-  and CHG overshoots V_H by about 35 mV. The plan assumed 0.1 ns of delay. T2, delay and undershoot
-  take 14 to 44 % of the period (core bench) against a 12 % budget. In the whole clock at tt the
-  discharge phase is 22 to 26 % of the period (untrimmed bench).
-- **The low trip is slow at fs.** At fs (fast NMOS, slow PMOS) the discharge phase takes 80 % of the
-  period and mid code runs at 4.1 MHz (untrimmed bench, fs, 1.8 V, 27 C). CHG falls to about 0.49 V,
-  within a few mV of VLOW, and the trigger's weak series PMOS stack takes tens of nanoseconds to pull
-  its output up there. A wider VLOW diode lowers VLOW but does not cure it: at W = 16, 24, 48 and
-  96 um the discharge still took 72, 68, 60 and 51 % of the period at fs, while mid code at tt fell to
-  11.0 MHz at W = 96 um (untrimmed bench, scratch runs). VLOW stays at W = 6 um. The cure needs a
-  VLOW that replicates the trigger's own low trip, or a trigger whose low trip does not rest on its
-  weak PMOS stack. Until then the clock cannot trim at fs.
-- **The hysteresis targets conflict.** With the replica at an inversion coefficient of 5, VSG + VGS
-  at ss, -20 C is already 1.43 V, so an inversion coefficient of 5, a 60 % share of IB Rb and VCLK at
-  most 1.45 V cannot all hold. The 1.45 V headroom was kept, because the supply row rests on it. The
-  replica runs at an inversion coefficient of about 1 to 3, and IB Rb is 17 % of the hysteresis.
-- **Mid code ran slow.** With the plan's charge current of 2.75 IB the whole clock ran at 9.5 MHz at
-  mid code at tt (untrimmed bench), because of the trigger delay above and about 30 fF of DAC, trigger
-  and wire capacitance on CHG beside C1. With IDAC at 11/7 IB it ran at 11.97 MHz at tt, 9.14 MHz at
-  ss and 14.6 MHz at ff (untrimmed bench, each corner at its own supply and temperature). Code 31
-  reaches about 1.26 times mid code and code 0 about 0.69 times, so ss could not reach 12 MHz. IDAC
-  is 12/7 IB, which puts mid code near 13 MHz at tt, between the two reaches.
-- **A slow DAC made a false mid-code figure.** With the first DAC, whose current fell from above
-  with a 2 us time constant, the 6 us untrimmed bench read 12.03 MHz at mid code while the settled
-  clock ran at about 9.8 MHz there (clock bench, tt). The fast DAC removed the error, and the
-  untrimmed bench measures from 3 us.
+First cut
+~~~~~~~~~
+
+The first cut used the paper's trigger, whose weak side in each phase is a series stack of the same
+input devices, and discharged C1 through Rd into VLOW, an NMOS diode fed by the discharge current.
+Its lessons, kept short:
+
+- Trigger gates loaded CHG (six long units added 350 fF); the trigger uses L = 1 um units.
+- VCLK rippled by 80 mV with 1.7 pF and a slow loop; 2.5 pF and compensation fixed it.
+- The loop had 13 degrees; a series RC at the pass gate gave 50 to 54 degrees.
+- With EN low, Mp1 conducted backwards from the raised pass gate into VCLK (27 uA); a switch on its
+  drain opens with EN low.
+- The pass device could not shut at ff, 110 C, 1.95 V while the pass gate was Mp1's own drain. Mp1
+  now drains into a diode and reaches the pass gate through two mirrors, rail to rail (53 to 59 dB
+  of rejection).
+- At fs the low trip rested on the weak PMOS stack, below VLOW's level, and the discharge took 67 to
+  80 % of the period. A wider VLOW diode (W = 16 to 96 um) did not cure it. This, and the 12.3 %
+  drift, led to the second cut.
+
+Second cut: trigger and discharge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the charging phase the trigger's node Y is pulled up by Mp4 (gate CHG) and down by four replica
+NMOS currents (4 IB); in the discharging phase it is pulled down by Mn4 and up by four replica PMOS
+currents. So V_H = VCLK - VSG(Mp4) and V_L = VGS(Mn4), each at twice the replica's current density,
+and with VCLK = VSG(Mp1) + VGS(Mn1) + IB Rb the hysteresis is IB Rb - 2 n UT ln 2. C1 discharges
+through Rd into a diode of four trigger NMOS units, so its current at V_L is a fixed multiple of the
+trigger's own reference at every skew. At fs the untrimmed clock now runs within 4 % of tt (scratch
+untrimmed deck, code 16: 11.89 MHz at fs, 12.39 at tt, 12.68 at sf).
+
+- **The discharge switch starved at fs.** With the switch between C1 and Rd, PH at VCLK (1.05 V at
+  fs) left it 0.6 V of gate drive, and C1 fell at 0.2 uA (2.5 MHz at code 16). The switch sits at
+  the diode's foot, with the whole of VCLK on its gate.
+- **The decisions fix about a third of the period.** The charging-phase decision is slow because
+  the current difference on Y grows only as gm times the CHG slope times time, and Y must swing
+  about VCLK/2 before the positive feedback starts. At tt, code 16, with Rb = 2000 um and the first
+  DAC centring, a 150 ns period held a 24.5 ns high decision (65 mV of overshoot), 15.8 ns of
+  discharge, a 10.3 ns low decision and a 48 mV undershoot recharged in 19 ns (scratch untrimmed
+  deck). Doubling the trigger's currents only took the fixed part from 36 to 26 ns. Rb went down to
+  1300 um and the DAC span and current up (trim DAC above), which brings tt to about 13 MHz at code
+  16 and ss at -20 C to 12 MHz at code 31 on the schematic core; the drawn core misses at ss (see
+  the rows still open).
+- **A density ratio of 4 made the clock erratic.** With one Mp4 and one Mn4 unit against four
+  reference units the hysteresis fell to about 0.1 V and the period wandered by ±5 % cycle to cycle
+  at tt, -20 C (scratch untrimmed deck). The ratio stays at 2.
+- **VBN is kicked by the trigger's switched mirrors, and the trigger has a middle state.** Each phase
+  change moves VBN by about 30 mV. In the loop bench at ss, -20 C, a copy held 0.1 V below V_L after
+  a discharging phase came to rest with Y near 0.5 V, V1 and V2 in between, and VCLK 130 mV low:
+  with both switch pairs half on, the regeneration no longer wins. A 0.39 pF MIM plate on VBN
+  (XCVBN) cured it there, but slowed VBN's start so much that at fs, 110 C and at fs, -20 C the
+  start-up latch released before IB had settled, and VCLK stayed near 0.5 V with the clock stopped
+  (scratch untrimmed deck, code 16); a 0.1 pF plate did the same at fs, 110 C. The plate is gone.
+  The loop bench's copies now pass 0.25 V beyond each trip point before they settle into their
+  phase. The middle state has not been seen in a running clock (untrimmed and clock benches), but we
+  have not shown that it cannot occur there.
+- **Near its trip points the trigger turns slowly at ss and sf.** A copy held 20 mV inside V_H at
+  ss, -20 C, or 40 mV inside V_L at sf, flips within 2 us, because Y leaves its rail only as Mp4 or
+  Mn4 leaves triode. The loop bench holds its copies at 40 % and 60 % of the hysteresis.
+- **The drawn core ran 33 % slower.** With the first floorplan the whole clock at tt, code 16 gave
+  8.83 MHz against 13.13 MHz on the schematic (scratch untrimmed deck), because Y, V1, V2, P4, PU and
+  the latch nodes carried 5 to 7 fF of wiring each. The trigger and latch were redrawn as one tight
+  cluster (see the layout notes below).
+
+Second cut: pseudo-supply
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Two integrators in the charging phase.** In the charging phase the trigger draws a fixed
+  current from VCLK, so VCLK has no load conductance and the loop has two integrators. With the
+  first cut's RZ-CZ the charging-phase margin was 31.8 degrees at tt (loop bench, schematic core,
+  150 nA of IB). A larger CZ moves the zero down, a larger RZ moves it down and the crossover up, and
+  the pass gate's own capacitance sets a pole at 1/(RZ C_VG). A 2/1 pass device, RZ of 1.04 Mohm and
+  CZ of 2.5 pF give 59.9 to 81.7 degrees on the schematic and 55.9 to 78.3 on the extracted core
+  with the bench's IB following the reference (loop bench, every corner).
+- **The loop bench's IB.** At 150 nA everywhere, ff, 110 C read 51.6 degrees; with the real 230 nA it
+  read 43.7 degrees at CZ = 1.7 pF. The bench's IB now follows a res_high_po like the reference's
+  Rs and (T/300 K)^1.55, which gives 149 nA at tt and 107 to 231 nA over the corners.
+- **The start-up kick overshot VCLK.** Tying VG to a pass-unit diode fed with 8 IB until Mp1 carried
+  IB/2 drove VCLK to 1.5 to 1.6 V, because the detector passed three slow mirror nodes; the loop
+  then pulled CZ back at IB/2 and VCLK sagged to 1.05 V, settling after 2 us. Now VG and GZ are tied
+  to a diode of 3.2 pass devices while a twin of it kicks VCLK, both fed with about 6 uA from a
+  long NMOS gated by the latch (not from VBN, whose start it slowed by 0.5 us), and the detector is
+  two Mp1 twins against one replica current on a single node. VCLK is up 0.4 us after EN with a
+  0.1 V overshoot at tt (scratch untrimmed deck).
+- **At fs, 110 C the drawn core does not start (open).** The start-up latch releases once the
+  detector sees two Mp1 twins carry more than one replica current. On the extracted core at fs,
+  110 C it releases before IB has settled, and the loop then holds VCLK at 0.47 to 0.7 V with the
+  trigger stopped (terms bench and a scratch untrimmed deck; the schematic core started there).
+  One attempt: a reset that re-arms the latch whenever VCLK falls 50 mV below one twin against IB/4.
+  It made the start-up kick and the loop take turns, with a 40 % spread of the period and 18 to
+  30 uA of supply current, and was not kept. The next step is a detector that waits for IB itself
+  (a replica of the bias's own settled state) rather than for the pass device's current.
+- **Headroom.** VCLK is 1.27 V at ss, -20 C, 1.6 V, 0.33 V below VDD (loop bench, schematic core).
+
+Terms of the period and the drift balance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The terms bench (``signoff sim signoff/bandtrim_clock.toml terms --corner C``) runs the whole clock
+at code 16 on the extracted core beside a held copy of the core with the same bias and DAC. The held
+copy gives IB, IDAC and the charge current (CHG held at 0.35 V), then V_H and V_L from a slow
+triangle on CHG. The running clock gives VCLK, the discharging phase T2 (PH high), the rest of the
+period T1, the high and low decisions (CHG crossing V_H or V_L to PH switching) and the overshoot and
+undershoot of CHG past the trip points, averaged over 5 to 8 us. The figures below are from those
+runs on the present design, one per corner (working tree of the commit that follows c124894, before
+its sign-off run). At fs, 110 C the clock does not run (see the rows still open).
+
+.. list-table::
+   :header-rows: 1
+
+Temperature coefficients from -20 to 110 C against the value at 27 C, in ppm/K:
+
+   * - Corner, C
+     - f (MHz)
+     - IB (nA)
+     - IDAC (nA)
+     - charge (nA)
+     - V_H (V)
+     - V_L (V)
+     - hyst. (V)
+     - VCLK (V)
+     - T1 (ns)
+     - T2 (ns)
+     - high decision (ns)
+     - low decision (ns)
+     - overshoot (mV)
+     - undershoot (mV)
+   * - tt, -20
+     - 11.06
+     - 115.9
+     - 293.1
+     - 728.8
+     - 0.626
+     - 0.510
+     - 0.116
+     - 1.163
+     - 56.1
+     - 34.3
+     - 12.0
+     - 15.9
+     - 46.2
+     - 39.0
+   * - tt, 27
+     - 11.47
+     - 148.8
+     - 351.5
+     - 875.9
+     - 0.631
+     - 0.490
+     - 0.140
+     - 1.111
+     - 55.6
+     - 31.6
+     - 12.3
+     - 14.4
+     - 56.0
+     - 43.4
+   * - tt, 110
+     - 11.60
+     - 204.8
+     - 447.5
+     - 1117.1
+     - 0.644
+     - 0.462
+     - 0.182
+     - 1.032
+     - 57.6
+     - 28.6
+     - 13.7
+     - 12.4
+     - 77.6
+     - 54.9
+   * - ss, -20
+     - 9.03
+     - 107.0
+     - 265.1
+     - 655.5
+     - 0.653
+     - 0.531
+     - 0.122
+     - 1.274
+     - 68.7
+     - 42.0
+     - 13.0
+     - 20.1
+     - 40.8
+     - 38.0
+   * - ss, 27
+     - 9.32
+     - 136.9
+     - 317.7
+     - 789.7
+     - 0.660
+     - 0.510
+     - 0.150
+     - 1.222
+     - 68.8
+     - 38.5
+     - 13.0
+     - 17.6
+     - 47.7
+     - 42.7
+   * - ss, 110
+     - 9.33
+     - 187.4
+     - 403.0
+     - 1002.9
+     - 0.680
+     - 0.478
+     - 0.202
+     - 1.143
+     - 71.9
+     - 35.3
+     - 13.6
+     - 15.0
+     - 62.5
+     - 52.5
+   * - ff, -20
+     - 13.79
+     - 130.0
+     - 334.9
+     - 834.6
+     - 0.593
+     - 0.490
+     - 0.103
+     - 1.052
+     - 43.8
+     - 28.7
+     - 11.5
+     - 13.7
+     - 56.2
+     - 41.0
+   * - ff, 27
+     - 14.43
+     - 167.1
+     - 401.4
+     - 1001.6
+     - 0.594
+     - 0.473
+     - 0.121
+     - 1.002
+     - 43.5
+     - 25.8
+     - 12.2
+     - 12.3
+     - 69.5
+     - 47.1
+   * - ff, 110
+     - 14.84
+     - 231.0
+     - 511.5
+     - 1277.8
+     - 0.614
+     - 0.452
+     - 0.162
+     - 0.924
+     - 45.5
+     - 21.8
+     - 13.3
+     - 9.8
+     - 94.6
+     - 59.0
+   * - sf, -20
+     - 10.89
+     - 128.5
+     - 307.3
+     - 760.1
+     - 0.602
+     - 0.477
+     - 0.124
+     - 1.300
+     - 58.3
+     - 33.5
+     - 13.8
+     - 14.6
+     - 55.4
+     - 39.6
+   * - sf, 27
+     - 11.40
+     - 161.9
+     - 365.0
+     - 907.2
+     - 0.613
+     - 0.458
+     - 0.156
+     - 1.249
+     - 57.6
+     - 30.1
+     - 13.2
+     - 12.6
+     - 61.6
+     - 40.4
+   * - sf, 110
+     - 11.43
+     - 217.9
+     - 457.7
+     - 1140.7
+     - 0.638
+     - 0.427
+     - 0.211
+     - 1.172
+     - 60.1
+     - 27.4
+     - 13.4
+     - 10.6
+     - 76.4
+     - 47.7
+   * - fs, -20
+     - 10.72
+     - 104.5
+     - 278.9
+     - 695.2
+     - 0.650
+     - 0.543
+     - 0.106
+     - 1.022
+     - 56.9
+     - 36.4
+     - 12.8
+     - 18.2
+     - 47.5
+     - 42.3
+   * - fs, 27
+     - 11.38
+     - 136.6
+     - 337.7
+     - 843.1
+     - 0.645
+     - 0.527
+     - 0.118
+     - 0.967
+     - 55.4
+     - 32.5
+     - 14.2
+     - 16.1
+     - 62.2
+     - 49.6
+   * - fs, 110
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+     - no clock
+
+The period is two phases. In the charging phase the DAC ramps C1 from the undershoot floor to V_H,
+and the high decision follows; in the discharging phase the diode pulls C1 from the overshoot peak
+to V_L, and the low decision follows:
+
+.. math::
+
+   T_1 = \frac{C (V_H - V_L + V_{us})}{I_{ch}} + t_{dH}, \qquad
+   T_2 = t_{dis} + t_{dL}, \qquad f = \frac{1}{T_1 + T_2}
+
+With C = 203 fF (C1 with its wiring, fitted at tt, 27 C) the first equation gives 55.3, 54.9 and
+56.7 ns against the measured 56.1, 55.6 and 57.6 ns at -20, 27 and 110 C. Differentiating,
+
+.. math::
+
+   \frac{d \ln f}{dT} = -\frac{T_1}{T}\,\frac{d \ln T_1}{dT} - \frac{T_2}{T}\,\frac{d \ln T_2}{dT}
+
+At tt the shares are 0.64 and 0.36, T1 moves +209 ppm/K and T2 -1390 ppm/K, which gives
+-133 + 505 = +372 ppm/K against the measured +362 ppm/K. Within T1, the hysteresis with the
+undershoot rises 3413 ppm/K and the charge current 3409 ppm/K, so the ramp is flat:
+the charge current follows IDAC (+3379 ppm/K), which the L = 2 twin holds below IB (+4596 ppm/K).
+The remaining drift is T2: the discharge diode's current is a multiple of IB and the low decision
+shortens from 15.9 to 12.4 ns. At -20 C the clock sits 3.5 % below its 27 C value, so the ±3 % aim
+of the drift row is not reached there, while the 5 % limit is.
+
+Layout of the core
+~~~~~~~~~~~~~~~~~~
+
+- **The mirror node M cost 11 to 12 degrees at ff and fs.** Removing wiring capacitors one net at a
+  time from the extracted netlist showed M alone worth about 0.4 degree per fF, through 1.75 fF of
+  coupling to VG multiplied by the Miller effect across Mp4. The feedback devices form one column so
+  that M stays in one channel, and VG, M, D1, IB and CHG keep 2 um apart.
+- **IB coupled to VCLK costs margin**; a VSS track shields CHG from IB.
+- **Implants, wells and rails.** Separate diffusions 0.27 um apart left 0.02 um implant gaps (one
+  implant over each cluster); a well drawn from a rail's pad left a sliver (wells come from the tap
+  body); the two resistor chains' psdm were 0.26 um apart (one psdm over the array); a rail via past
+  the rail's end left that rail joined to VSS only through the substrate, which LVS refuses.
+- **The MIM's top plate.** With met4 over the whole plate Magic counted 7.3 fF more on C1 (+4.7 %);
+  a met4 strap over two via3 columns reads 1.35 fF.
 
 Benches
 -------
 
-- **The short benches measure before a cold clock has settled.** untrimmed, supply and drift take
-  the frequency from 3 us after the start of a 6 us transient (EN at 0.2 or 0.5 us). At tt, -20 C,
-  1.6 V the clock only starts near 3 us and settles near 5 us (11.28 MHz from 5 to 6 us, against
-  11.41 MHz at 1.95 V), so the untrimmed bench read 10.27 MHz there and the supply figures at cold
-  points include start-up (untrimmed bench of the CI run of commit ed382d2, edge-by-edge reading
-  of its waveform). The fix is a slower start, or a later and longer window in these benches; it
-  is listed with the rows it touches.
+- **The short benches measured before a cold clock had settled.** The first cut read untrimmed,
+  supply and drift from 3 us, while at tt, -20 C, 1.6 V the clock settled near 5 us. They now run
+  7.5 us and read from 4.5 to 7.5 us, which holds 24 periods or more at every corner.
+- **The loop bench's operating point.** Inside the hysteresis both phases are operating points,
+  and a plain .op, a DC sweep from below or a nodeset on the pins all landed in the discharging
+  phase. The bench reaches each phase by a transient, dumps every node voltage, and starts the AC
+  runs' operating point from them as nodesets; it fails if a copy left its phase.
+- **The terms bench read its own vectors.** A vector named chg made later reads of the net chg
+  return the vector; the running copy's vectors are named run_*.
+
+Simulation accuracy and budget
+------------------------------
+
+The whole-clock run (clock bench, EN to about 7 us after done, 55 us of transient with the logic in
+d_cosim) took 839 s of one core at ff, 110 C, 1.95 V on the schematic core, and the first cut took
+about 25 minutes. The budget of 8 minutes a run is not met. We took time from the DAC (78
+transistors against about 180: a 7.5 us untrimmed run went from 123 s to 81 s) and from the tail
+after done (61 to 55 us). We did not take it from the time step: on a scratch untrimmed deck at tt,
+code 16, read from 4.5 to 7.5 us, the frequency moved against a 0.25 ns step by
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Frequency change
+     - CPU time of the 7.5 us run
+   * - 0.25 ns maximum step
+     - reference (6.681 MHz)
+     - 140 s
+   * - 0.5 ns (the benches' step)
+     - -0.36 %
+     - 82 s
+   * - 0.7 ns
+     - +0.33 %
+     - 60 s
+   * - 1 ns
+     - -0.55 %
+     - 50 s
+   * - 1 ns, reltol 5e-4
+     - +1.0 %
+     - 57 s
+   * - 1 ns, trtol 1, reltol 5e-4
+     - +0.18 %
+     - 83 s
+
+Any coarser step moves the calibrated and mid-code frequency by more than the 0.1 % we allow a
+change of step, and the KLU solver moved it by 0.13 % for 8 % less time. The CPU times were taken
+with other runs on the machine and scatter by about 10 %.
+
+On the extracted core a whole-clock run is slower. In the sign-off run of the working tree that
+preceded the README's CI run, the first eight clock-bench runs (five corners and three mismatch
+samples, one ngspice thread each on eight cores) all took about 17 minutes of wall time, which is
+their CPU time within the scatter above, and the sign-off of bandtrim_clock took 61 minutes, of
+which the last 17 held only the two crossing rows' clock runs. The budget of 8 minutes of one core a
+run and 30 minutes for CI is not met and stands as the project's row simulation_budget. The next
+steps are fewer saved nodes in the clock bench, a tail after done cut from 8 to 3 us (checked at tt
+and ff against the 0.1 % and 0.1 us bounds), and a reduced DAC (the units stay separate instances).
 
 Calibration logic
 -----------------
@@ -180,22 +633,112 @@ Calibration logic
 - **Hold slack after extraction was thin.** With a hold margin of 0.1 ns the fast-corner hold slack
   after extraction was 0.080 ns. A margin of 0.2 ns gave 0.154 ns (flow bench).
 
+Untrimmed frequency: three attempts
+-----------------------------------
+
+The untrimmed row asks for mid code within 20 % of 12 MHz over every corner, supply and temperature.
+In this design f follows 1/(Rs C1) at a given temperature: IB Rb cancels Rb, and the charge current
+follows IB, so res_high_po and the MIM move f together by 0.79 times at ss and about 1.3 times at ff
+(design review R4). The corners span 1.66 times between ss, -20 C and ff, 110 C, so no centring can
+bring both within 20 %. Each attempt below moved the mid-code frequency; the figures are from the
+untrimmed deck's scratch copy on the schematic core, code 16, read from 4.5 to 7.5 us, at -20 and
+110 C and 1.6 and 1.95 V at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Worst error
+   * - A: reference_units = 7 (3.6 IREF at code 16)
+     - 12.32 to 13.52 MHz
+     - 10.11 to 11.08 MHz
+     - 15.31 to 17.20 MHz
+     - 12.72 to 13.85 MHz
+     - 11.21 MHz at -20 C, 1.95 V; too few edges at -20 C, 1.6 V and at 110 C, 1.95 V
+     - +43.4 % (ff, 110 C, 1.95 V)
+   * - B: reference_units = 8 (3.1 IREF)
+     - 11.83 to 12.76 MHz
+     - 9.69 to 10.39 MHz
+     - 14.73 to 16.09 MHz
+     - 12.17 to 12.87 MHz
+     - 11.14 to 13.01 MHz
+     - +34.1 % (ff, 110 C, 1.95 V)
+   * - C: reference_units = 9 (2.8 IREF)
+     - 11.10 to 11.90 MHz
+     - 9.07 to 9.70 MHz
+     - 13.90 to 15.06 MHz
+     - 11.44 to 12.03 MHz
+     - 10.48 to 12.19 MHz
+     - +25.5 % (ff, 110 C, 1.6 V) and -24.4 % (ss, -20 C, 1.6 V)
+
+Attempt C balances the two ends on the schematic core. The design now carries attempt C's
+reference_units = 9 together with the L = 2 DAC twin (current reference above), on the extracted
+core, and its sign-off run (README, Results) gives, at code 16:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+     - Worst error
+   * - reference_units = 9, L = 2 twin, extracted core
+     - 10.95 to 11.66 MHz
+     - 9.03 to 9.51 MHz
+     - 13.56 to 14.84 MHz
+     - 10.72 to 11.49 MHz
+     - 10.57 and 10.87 MHz at -20 C; no clock at 110 C
+     - -24.7 % (ss, -20 C, 1.6 V) and +23.7 % (ff, 110 C, 1.95 V)
+
+The passives alone still put ss and ff beyond 20 % (design review R4), so the row stays pending
+with these figures, and out_of_reach is asked for with the three attempts above. The fs points at
+110 C are a separate defect (the start-up at fs, 110 C, pseudo-supply notes).
+
 Rows still open
 ---------------
 
-The figures are from the CI run of commit ed382d2. Each row stands in ``signoff/pending``.
+The figures are from the sign-off run named in the README (Results), on the extracted core. Each row
+stands in ``signoff/pending``.
 
-- **cal and settle at fs.** The low trip at fs is the cause (see above). Attempts so far: one, a wider
-  VLOW diode at four widths, which did not cure it.
-- **untrimmed.** Mid code spans 3.8 to 15.9 MHz over the corners and points. The passives alone
-  exceed 20 % at ss and ff (design review R4), and fs adds its slow low trip. No attempt has been
-  aimed at this row yet.
-- **untrimmed_mismatch.** 20.8 % at one of 16 samples at tt. No attempt yet.
-- **supply.** 1.6 % at ff and sf; 6.1 % at tt and 27.1 % at ss, where the bench reads the clock
-  during start-up at 1.6 V. Attempts: one, the pseudo-supply loop rework, which took the supply
-  change at ff from 9.6 % to 0.2 % in the core bench.
-- **drift.** 12.3 % at tt. The clock follows the PTAT IB, because IB Rb is only about 17 % of the
-  hysteresis, so the pseudo-supply's compensation does not yet hold. No attempt yet.
-- **startup.** 2.5 to 4.6 us. Attempts: two, the faster DAC gate line (8.3 us to 0.7 us for the DAC
-  alone) and the pseudo-supply start-up latch.
+- **cal at ss (-20 C, 1.6 V, slow passives) and cal_mismatch.** Code 31 reaches 10.73 MHz at ss and
+  10.49 MHz at tt sample 7. About half of the period at ss does not depend on the code (discharge
+  and both decisions; terms bench: T2 42 ns and a 13 ns high decision in a 111 ns period at code 16),
+  so the DAC's 1.6 times current span above code 16 buys only 1.19 times in frequency. At ss, 110 C
+  (cal_slow_hot) the clock trims to 1.1 % at code 31, with no LSB to spare. Attempts: (1) Rb from
+  2000 to 1300 um with the DAC span widened to 0.36 to 1.6 (12.05 MHz at ss, -20 C on the schematic
+  core); (2) the trigger redrawn as one tight cluster (the extracted clock at tt, code 16 from 8.83 to
+  10.9 MHz); (3) 40 % more DAC current (reference_units 5 and 6: 11.37 and 10.83 MHz at code 31 at
+  ss, -20 C, for 5.86 and 5.43 uA at tt); (4) Rb of 1000 um, which made ss erratic (800 um stopped the
+  clock); (5) the L = 2 DAC twin with reference_units = 9, the present design, 10.73 MHz. The lever
+  left is the code-independent part itself: a faster low decision and discharge (a wider discharge
+  diode and a shorter Rd, more trigger current), which changes the drawn core.
+- **settle.** At ss the clock never comes within 3 % of 12 MHz (cal above).
+- **untrimmed.** Three attempts and the design's figures are above; the fs points at 110 C fail
+  with the start-up defect.
+- **untrimmed_mismatch.** 23.3 % at tt sample 7 (9.21 MHz); 16 samples from 9.21 to 12.81 MHz. The
+  DAC twin now has a quarter of the IB output's area, which widens the IDAC/IB spread. No attempt
+  has been aimed at this row in this cut.
+- **supply.** 5.2 % at ss, 4.3 % at tt, 3.6 % at sf, 2.1 % at ff and 2.8 % at fs, read after
+  settling. At tt the change grows with code (0.34, 2.16 and 4.34 % at codes 0, 16 and 31), which
+  points at the DAC's compliance when it carries its largest total current at 1.6 V, through the
+  L = 1 steering switches; this has not been traced yet. Attempts: the pseudo-supply loop rework
+  (first cut) and reading after settling.
+- **startup.** 0.90 us at ff, 3.02 to 4.95 us elsewhere (aim 1.5 us, limit 2 us). The DAC gate
+  line (0.86 to 2.32 us) and bias_ref (0.50 to 1.33 us) settle one after the other. Attempts: the
+  faster DAC gate line (8.3 to 0.7 us for the DAC alone in the first cut), the pseudo-supply
+  start-up latch, the bias start-up rework (about 60 kick sizings, a detector-ended kick, a boost kick,
+  cross-coupling capacitors) and five DAC slew schemes (trim DAC notes).
+- **idd_mismatch** (the project's own row). 6.70 uA at tt sample 5 (code 15); 4.98 to 6.70 uA over
+  the eight samples, 5.49 uA at tt without mismatch. Every DAC unit draws at every code, so a sample
+  whose IDAC/IB is high trims to a low code and draws the full DAC current at a higher IDAC.
+- **fs_hot_start** (the project's own row). See the pseudo-supply notes.
+- **simulation_budget** (the project's own row). See the simulation budget above.
 - **model_fit and drift_model.** The model is not built yet.

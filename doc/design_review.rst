@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and got only the
 specification and the plan. They worked concrete cases through it and reported only faults they could
-show. A second reading of the plan added three cases (S1 to S3). Each run named below is from the
-CI run of commit ed382d2 unless it says otherwise. The table keeps each failing case,
-its severity, the fix, and the run that covers it as that run exists in the project now. A run marked
-*not yet built* is on the pending list (``signoff/pending``).
+show. A second reading of the plan added three cases (S1 to S3). The plan was revised after the first
+cut and reviewed again (R8 to R12, m9), and the change to the relaxation core described in
+`Second cut of the core`_ was reviewed once more before it was built (C1 to C3). The table keeps each
+failing case, its severity, the fix, and the run that covers it as that run exists in the project
+now. Runs are those of ``signoff/bandtrim_clock.toml`` and ``signoff/bandtrim_core.toml``; a row
+marked *pending* stands in ``signoff/pending`` with its figure.
 
 Serious findings
 ----------------
@@ -22,57 +24,103 @@ Serious findings
    * - R1
      - The DAC gate line carries 2 to 6 pF. IREF slews it in 6 to 25 us while the first gate opens
        about 3 us after EN, so early steps count low and cal fails even at tt.
-     - trim_dac precharges its gate lines while EN is low. Code bits steer unit drains. The logic
-       opens the first gate only after the oscillator reports that it runs.
-     - startup bench, row startup: pending at 3.18 us (tt). clock bench: cal_typ met (1.22 %), cal
-       met at ss (1.19 %)
+     - trim_dac holds its cascode gates at VDD while EN is low, so the gate line rests near its
+       level without current. Code bits steer unit drains. The logic opens the first gate only after
+       the oscillator reports that it runs.
+     - clock bench, rows cal_typ and cal; startup bench, row startup *pending* (the DAC settles in
+       0.9 to 2.3 us, see the design notes)
    * - R2
-     - A discharge to VSS multiplies trigger delay by 20 to 35 into the period.
-     - Rd returns to VLOW, a decoupled level about 40 mV below V_L. The untrimmed bench prints the
-       T2 and undershoot shares.
-     - untrimmed bench prints t2_share_pct (14 to 37 %, above the 12 % budget; see the design notes)
-       and undershoot_share_pct; drift bench; model_fit *not yet built*
+     - A discharge to VSS multiplies the trigger delay by 20 to 35 into the period.
+     - C1 discharges through Rd into a diode of trigger NMOS units, so it slows down near the low
+       trip point instead of falling past it (second cut). The terms bench prints the delays and the
+       undershoot.
+     - terms bench; untrimmed bench prints t2_share_pct and undershoot_share_pct
    * - R3
      - At ss, -20 C, 1.6 V the passives put mid code at 0.77 times nominal and code 31 cannot reach
        12 MHz.
-     - One square C1 plate of at least 150 fF, 0.35 um resistors, a wider DAC span, mid code centred
-       near 12.2 MHz, a designed temperature coefficient.
-     - clock bench, row cal: met at tt, ss, ff and sf, missed at fs (pending); rows cal_slow_hot and
-       cal_fast_cold met; reach per corner from the model *not yet built*
+     - One square C1 plate of 151 fF, 0.35 um resistors, a DAC span of 0.36 to 1.6 times the code-16
+       current, mid code set so that ss at -20 C reaches 12 MHz at code 31.
+     - clock bench: cal_slow_hot met (1.1 %, at code 31 with no LSB to spare), cal_fast_cold met
+       (0.9 %); cal *pending* at ss, -20 C (10.7 MHz at code 31 on the extracted core)
    * - R4
      - The untrimmed row (20 %) is a certain miss at ff and at hot ss, because every kit resistor
        and the MIM move together in a res/cap corner.
-     - None in this architecture. The row stays pending with this analysis and three recorded
-       attempts.
-     - untrimmed bench, row untrimmed: pending with its figures; no attempt aimed at it yet
+     - None in this architecture. Three attempts are recorded in the design notes.
+     - untrimmed bench, row untrimmed *pending* with its figures
    * - R5
      - res_high_po's tc1 and tc2 lower f by 4.8 % from 27 to 110 C with no lever to offset it.
-     - A temperature coefficient of f designed through a small threshold residue set by the
-       replica and trigger current densities.
-     - drift bench, row drift: pending at 12.3 % (tt); drift_model *not yet built*
+     - A deliberate term, sized from the terms bench (R8).
+     - drift bench, row drift met (3.4 % at tt); drift_model *pending* (the model is not built yet)
    * - R6
      - At ss, -20 C, 1.6 V the pseudo-supply pass device had 10 mV of headroom.
      - VCLK at most 1.45 V there, at least 0.15 V across the pass device, at least 45 dB of
        rejection.
-     - supply bench, row supply: pending (27.1 % at ss, read during start-up); loop bench prints
-       vclk_v and headroom_v (1.42 V and 0.18 V at ss, block run)
+     - loop bench prints vclk_v and headroom_v (1.27 V and 0.33 V at ss); supply bench, row supply
    * - R7
      - The loop bench had no valid operating point, and the trigger's switching current was not
        budgeted.
-     - CHG held through a real source at fixed points; a transient droop figure; a decoupling
-       capacitor sized from it.
-     - loop bench, row loop_margin: met, 55.3 to 60.8 degrees; droop_mv printed
+     - Each phase is reached by a transient and the AC runs start from its last values; a droop run
+       crosses V_H at the charging slope.
+     - loop bench, row loop_margin in both configurations
    * - S1
      - With ±25 % span, slow passives at 110 C and fast passives at -20 C cannot be trimmed within
        3 %, while the cal row passes because ss runs cold and ff hot.
-     - The span, base and mid-code frequency are chosen for those crossings, and both crossings
-       are rows of the project's own configuration.
-     - clock bench, rows cal_slow_hot (0.03 %, code 12) and cal_fast_cold (0.17 %, code 31): met
+     - The span and mid code are chosen for those crossings, and both are rows of the project's own
+       configuration.
+     - clock bench, rows cal_slow_hot and cal_fast_cold, both met (1.1 % and 0.9 %)
    * - S2
      - The loop bench missed the heaviest trigger load, with CHG just below V_H in its charging
-       state, where the loop's gain-bandwidth is highest.
-     - The loop bench adds that point, reached from below, and reports the worst margin.
-     - loop bench, row loop_margin: met at every corner
+       state.
+     - The bench holds one copy in each phase; the charging copy is reached from below. Near V_H the
+       second cut's trigger turns slowly at ss, so the copy is held at 40 % of the hysteresis, and
+       the droop run crosses V_H.
+     - loop bench, row loop_margin
+   * - R8
+     - Every knob of the drift balance was a ratio, so f followed 1/(R C1): -4.8 % at 110 C from
+       res_high_po alone.
+     - The DAC twin runs at half the IB output's length, so IDAC/IB falls about 0.12 %/K and the
+       charge current rises no faster than the hysteresis; the remaining drift is the discharge
+       phase. Sized from the terms bench, with the balance as equations in the design notes.
+     - drift bench, row drift met (3.4 % at tt, against 12.3 % in the first cut); terms bench
+   * - R9
+     - A 12 % share for T2, decisions and undershoot cannot hold at these currents.
+     - The budget bounds how the share moves, not its size; the drift and supply rows judge it.
+     - terms bench; rows drift and supply
+   * - R10
+     - An IB-derived VLOW cannot also be low impedance.
+     - VLOW is gone. C1 discharges into a diode of trigger NMOS units, whose current at V_L is a
+       fixed multiple of the trigger's own reference at every process skew.
+     - terms bench (V_L and the undershoot at every corner); row cal met at fs (0.8 %); at fs,
+       110 C the drawn core does not start, *pending* as fs_hot_start
+   * - R11
+     - The loop bench could not run on the extracted core, and one of its points was unreal.
+     - The pass gate VG is a pin of core, so both injections sit on pins. CHG is held inside the
+       hysteresis in each phase.
+     - row loop_margin of signoff/bandtrim_core.toml on the extracted core
+   * - R12
+     - The drawn core was never instantiated.
+     - bandtrim_clock instantiates core; the models configuration lists core with its layout, so the
+       clock, untrimmed, supply, drift, startup, loop and noise benches run on its extraction.
+     - every row of signoff/bandtrim_clock.toml; LVS of signoff/bandtrim_core.toml
+   * - C1
+     - The second cut could not reach 12 MHz at any corner: 36 ns of every period did not depend on
+       the code (high decision 24.5 ns, discharge 15.8 ns, low decision 10.3 ns, undershoot recharge
+       19 ns at tt).
+     - Rb from 2000 to 1300 um, a DAC span of 0.36 to 1.6 and 3.6 IREF at code 16, so ss at -20 C
+       reaches 12 MHz at code 31. The trigger's wiring on the drawn core is kept under 1.5 fF a net.
+     - clock bench, row cal: met at tt, ff, sf and fs, *pending* at ss on the extracted core; terms
+       bench
+   * - C2
+     - The start-up kick overshot VCLK to 1.55 V at tt and 1.57 V at ss, because the detector passed
+       three slow mirror nodes.
+     - The detector is two Mp1 twins against one replica current on one node; the kick current no
+       longer hangs on VBN.
+     - startup bench, row startup *pending*
+   * - C3
+     - The loop bench fed 150 nA of IB at every corner; at ff, 110 C the real 230 nA lowers the
+       margin toward 45 degrees.
+     - The bench's IB follows a res_high_po like the reference's and its temperature law.
+     - loop bench, row loop_margin
 
 Minor findings
 --------------
@@ -90,42 +138,69 @@ Minor findings
        wrong code.
      - Alive report before the first gate, five acknowledged decisions before done, EN low while
        VDD ramps.
-     - logic bench, row logic: met, 0 failures (absent and late oscillator, absent reference, reset
-       test)
+     - logic bench, row logic
    * - m2
      - One LSB is 2.1 % near code 0, where ff trims to.
      - The comparison threshold centres the error band.
-     - clock bench at ff, row cal: met (0.97 % at code 1)
+     - clock bench at ff, row cal
    * - m3
      - The jitter arithmetic was low by 3 times.
      - Corrected. The stretch row is expected unmet at the chosen current.
-     - noise bench, stretch row jitter: 0.18 to 0.66 %, unmet as expected
+     - noise bench, stretch row jitter
    * - m4
      - The current budget missed the clocked logic on CLK_OUT and the trigger crowbar.
      - The logic gates its clock after done. The clock bench loads CLK_OUT with a kit clock-gate
        cell.
-     - clock bench: row idd met (5.49 uA), stretch row idd_low unmet
+     - clock bench: row idd, stretch row idd_low
    * - m5
-     - In weak inversion the hysteresis collapses to about n UT ln(eta).
-     - IB Rb at least 60 % of the hysteresis, replica and trip points at an inversion coefficient
-       of 5 or more.
-     - untrimmed bench at sf and fs (fs fails, see the design notes); model_fit *not yet built*
+     - In weak inversion the trigger's hysteresis collapses to about n UT ln(eta).
+     - The second cut's trigger compares each input device with a fixed replica current, so its
+       hysteresis is IB Rb less the density term, with no eta.
+     - terms bench (hysteresis at every corner)
    * - m6
      - NMOS steering switches cut off near V_H.
      - PMOS steering switches.
-     - supply bench at code 31, row supply: pending
+     - supply bench at code 31, row supply
    * - m7
      - The settle time at done did not show a settled clock.
      - t_settle is the later of done and the first period after which every period stays within
        3 %.
-     - clock bench, row settle: met at tt, ss, ff and sf (47.1 to 47.8 us), pending at fs
+     - clock bench, row settle
    * - m8
      - 37 dB of VCLK regulation alone used up the supply budget.
      - At least 45 dB, and a cascoded DAC.
-     - supply bench, row supply: pending
+     - supply bench, row supply
    * - S3
      - The model had no block data over temperature at the process corners, so drift_model could
        pass on a coefficient carried over from tt.
-     - The model is fitted only from block benches of IB, DAC current, trip points and delay at
-       -20, 27 and 110 C in every process corner, and untrimmed is kept for comparison.
-     - model bench *not yet built*
+     - The terms bench prints IB, the DAC current, the trip points and the delays at -20, 27 and
+       110 C at any corner; the model will be fitted only from it.
+     - terms bench; model *pending*
+   * - m9
+     - The simulation budget was set at the wrong corner and total.
+     - Measured at ff, 110 C: see the simulation budget in the design notes.
+     - CI log; the budget is *pending* as simulation_budget (about 17 minutes a whole-clock run on
+       the extracted core)
+
+Findings of the first cut's waveforms
+-------------------------------------
+
+The untrimmed bench of the first cut (commit c124894), read on C1 and PH over 5.0 to 5.4 us:
+
+- At tt the discharge phase was 28 to 32 % of the period, and the trigger flipped 10 to 15 ns after
+  C1 settled a few millivolts past V_L. The second cut's breakdown is in C1 above.
+- At fs, V_L lay below VLOW's resting level, and the discharge took 67 to 80 % of the period. VLOW is
+  gone in the second cut, and fs calibrates (row cal, 0.8 %).
+- At tt the hysteresis rose 1.42 times from -20 to 110 C while the charge slope rose about 1.7
+  times. The second cut's hysteresis follows IB Rb, so the charge current's rise cancels (R8).
+- The short benches read the clock from 3 us. They now read from 4.5 to 7.5 us, 24 periods or more.
+
+Second cut of the core
+----------------------
+
+The change reviewed as C1 to C3 replaced the paper's series-stack trigger and VLOW. In the charging
+phase the trigger compares Mp4 (gate CHG) with four replica NMOS currents; in the discharging phase it
+compares Mn4 with four replica PMOS currents. Both trip points are then fixed offsets from the
+replica's own levels, and V_L tracks at fs and sf. C1 discharges through Rd into a diode of trigger
+NMOS units, whose source reaches VSS through the switch. The pseudo-supply keeps the first cut's
+loop with a new start-up and compensation.

@@ -1,33 +1,45 @@
-.subckt relax_core VCLK VLOW VSS EN CHG PH PHB OUT
+.subckt relax_core VCLK VSS EN IB VBN CHG PH PHB OUT
 * TIMING CAPACITOR
+* one square plate, 151 fF at tt
 XC1 CHG VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * DISCHARGE
-* minimum length, so the switch stays well below Rd at ff, 110 C, where VCLK is 0.9 V
-XMDIS DIS PH CHG VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRD DIS VLOW VSS sky130_fd_pr__res_high_po_0p35 l=8
+* C1 falls through Rd into a diode of four trigger NMOS units, so the discharge slows near the low trip
+* point at every process skew instead of resting on a fixed clamp
+XRD CHG D VSS sky130_fd_pr__res_high_po_0p35 l=12
+XMDIO D D S VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* switch at the foot, so PH drives it with the whole of VCLK at fs
+XMDIS S PH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pulls CHG down to about one PMOS threshold while disabled, because no enable-bar exists without VDD
 XMHOLD VSS EN CHG VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SCHMITT TRIGGER
-* switching pair in two units each, matched to Mp1 and Mn1 of the pseudo-supply
-XMP4A P CHG VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMP4B P CHG VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN4A N CHG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN4B N CHG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* series devices give a strength ratio of 3 when the bypass is open
-XMP41A PA CHG P VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMP41B Y CHG PA VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN41A NA CHG N VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMN41B Y CHG NA VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMP5 Y V1 P VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMN5 Y V1 N VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Charging: Mp4 against 4 IB from Mpd, so V_H = VCLK - VSG(Mp4) at twice the replica's density.
+* Discharging: Mn4 against 4 IB from Mpu, so V_L = VGS(Mn4) at twice the replica's density.
+* The density ratio of 2 takes 2 n UT ln 2 off IB Rb and balances the drift of the decision delays.
+XMP4A P4 CHG VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP4B P4 CHG VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSP Y V1 P4 VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN4A N4 CHG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN4B N4 CHG VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSN Y V1 N4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* mirrors of Mn1 and Mp1, one replica current each
+XMPDA PD VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPDB PD VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPDC PD VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPDD PD VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSPD Y V2 PD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPUA PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPUB PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPUC PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPUD PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSPU Y V2 PU VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* FEEDBACK INVERTER
+* STATE
 XMPI V1 Y VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNI V1 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNI V1 Y VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPJ V2 V1 VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMNJ V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNJ V2 V1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PHASE LATCH
 * cross-coupled NOR gates, so PH and PHB are never high together and one steering switch always conducts
