@@ -258,13 +258,11 @@ copy gives IB, IDAC and the charge current (CHG held at 0.35 V), then V_H and V_
 triangle on CHG. The running clock gives VCLK, the discharging phase T2 (PH high), the rest of the
 period T1, the high and low decisions (CHG crossing V_H or V_L to PH switching) and the overshoot and
 undershoot of CHG past the trip points, averaged over 5 to 8 us. The figures below are from those
-runs on the present design, one per corner (working tree of the commit that follows c124894, before
-its sign-off run). At fs, 110 C the clock does not run (see the rows still open).
+runs on the circuits of commit f23143b, one per corner, run from the working tree before it was
+committed. At fs, 110 C the clock does not run (see the rows still open).
 
 .. list-table::
    :header-rows: 1
-
-Temperature coefficients from -20 to 110 C against the value at 27 C, in ppm/K:
 
    * - Corner, C
      - f (MHz)
@@ -507,6 +505,102 @@ Temperature coefficients from -20 to 110 C against the value at 27 C, in ppm/K:
      - no clock
      - no clock
 
+Temperature coefficients from -20 to 110 C against the value at 27 C, in ppm/K:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f
+     - IB
+     - IDAC
+     - charge
+     - V_H
+     - V_L
+     - hyst.
+     - VCLK
+     - T1
+     - T2
+     - high decision
+     - low decision
+     - overshoot
+     - undershoot
+   * - tt
+     - +362
+     - +4595
+     - +3380
+     - +3410
+     - +209
+     - -760
+     - +3591
+     - -902
+     - +208
+     - -1389
+     - +1076
+     - -1887
+     - +4317
+     - +2826
+   * - ss
+     - +244
+     - +4517
+     - +3339
+     - +3384
+     - +315
+     - -802
+     - +4115
+     - -828
+     - +354
+     - -1332
+     - +357
+     - -2202
+     - +3501
+     - +2605
+   * - ff
+     - +561
+     - +4648
+     - +3384
+     - +3404
+     - +268
+     - -614
+     - +3709
+     - -983
+     - +299
+     - -2041
+     - +1117
+     - -2488
+     - +4254
+     - +2937
+   * - sf
+     - +362
+     - +4249
+     - +3170
+     - +3227
+     - +462
+     - -843
+     - +4296
+     - -791
+     - +242
+     - -1562
+     - -266
+     - -2425
+     - +2628
+     - +1546
+   * - fs
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+     - n/a
+
 The period is two phases. In the charging phase the DAC ramps C1 from the undershoot floor to V_H,
 and the high decision follows; in the discharging phase the diode pulls C1 from the overshoot peak
 to V_L, and the low decision follows:
@@ -603,7 +697,9 @@ preceded the README's CI run, the first eight clock-bench runs (five corners and
 samples, one ngspice thread each on eight cores) all took about 17 minutes of wall time, which is
 their CPU time within the scatter above, and the sign-off of bandtrim_clock took 61 minutes, of
 which the last 17 held only the two crossing rows' clock runs. The budget of 8 minutes of one core a
-run and 30 minutes for CI is not met and stands as the project's row simulation_budget. The next
+run and 30 minutes for CI is not met and stands as the project's row simulation_budget. In the
+CI run of commit f23143b (README) the whole-clock runs took 15.9 to 24.9 minutes of wall time, with
+up to two scratch runs beside CI's eight for part of it, and CI took 75 minutes. The next
 steps are fewer saved nodes in the clock bench, a tail after done cut from 8 to 3 us (checked at tt
 and ff against the 0.1 % and 0.1 us bounds), and a reduced DAC (the units stay separate instances).
 
@@ -727,10 +823,28 @@ stands in ``signoff/pending``.
   DAC twin now has a quarter of the IB output's area, which widens the IDAC/IB spread. No attempt
   has been aimed at this row in this cut.
 - **supply.** 5.2 % at ss, 4.3 % at tt, 3.6 % at sf, 2.1 % at ff and 2.8 % at fs, read after
-  settling. At tt the change grows with code (0.34, 2.16 and 4.34 % at codes 0, 16 and 31), which
-  points at the DAC's compliance when it carries its largest total current at 1.6 V, through the
-  L = 1 steering switches; this has not been traced yet. Attempts: the pseudo-supply loop rework
-  (first cut) and reading after settling.
+  settling. At tt the change grows with code (0.34, 2.16 and 4.34 % at codes 0, 16 and 31). A
+  scratch deck at tt, 27 C, code 31 (extracted core) gave 13.84 and 14.38 MHz at 1.6 and 1.95 V: the
+  charge slope of CHG moved 1.3 % (6.87 to 6.96 V/us), the discharge slope 16 % (5.22 to 6.06 V/us),
+  and T2 went from 34.5 to 31.2 ns while T1 stayed at 37.8 to 38.3 ns. The DAC's common node sits
+  1.27 V high at 1.6 V, because the narrow 0.42/1 steering switches need a large VSG, but W = 2
+  switches took it 90 mV lower and left the change at 3.9 %, so the DAC's compliance is not the
+  cause. A sense source in series with the DAC's output switch read 1365 and 1384 nA into CHG while
+  charging, and 8 nA and none while discharging, against about 1.06 uA of discharge current, so the
+  DAC does not carry the change either. CHG averaged over the cycles, every 2 ns after PH rises,
+  follows the same curve at both supplies within 3 to 12 mV (0.699 to 0.457 V over 30 ns at 1.6 V),
+  but PH falls at 0.445 V at 1.6 V and at 0.451 V at 1.95 V. Near V_L the diode's discharge has
+  slowed to about 2 mV/ns, because its resting level lies just below V_L, so 6 mV of V_L (or of the
+  low decision) costs about 3 ns of a 72 ns period. The cause is this slow tail: it turns any
+  millivolt that V_L moves with VCLK (11 mV higher at 1.95 V) into period. The lever is the same as
+  for cal at ss: a discharge whose resting level lies well below V_L (a wider diode or a shorter Rd),
+  which steepens CHG at V_L and shortens T2. Tried only on the extracted netlist with device sizes
+  edited (not redrawn, not re-extracted), tt, 27 C, code 31, 1.6 and 1.95 V: the diode's two fingers
+  at twice their width gave 14.53 and 14.94 MHz (2.8 %); at four times, 14.35 and 14.69 MHz (2.4 %),
+  the floor of CHG falling from 0.444 to 0.405 V as the low decision lets it run past V_L; Rd halved
+  gave 14.24 and 14.82 MHz (4.0 %). A wider diode helps the supply row and the frequency at code 31,
+  but not enough alone, and its undershoot grows; not built in this cut. Attempts: the pseudo-supply loop
+  rework (first cut), reading after settling, and the wider steering switches (scratch only).
 - **startup.** 0.90 us at ff, 3.02 to 4.95 us elsewhere (aim 1.5 us, limit 2 us). The DAC gate
   line (0.86 to 2.32 us) and bias_ref (0.50 to 1.33 us) settle one after the other. Attempts: the
   faster DAC gate line (8.3 to 0.7 us for the DAC alone in the first cut), the pseudo-supply

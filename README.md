@@ -36,7 +36,37 @@ common-centroid rows.
 
 ## Results
 
-RESULTS
+Figures from `bash .ci/run` in a fresh clone of commit f23143b with an empty HOME on this 8-core
+machine (2026-12-21, 75 minutes, exit 0). Every row of `signoff/bandtrim_clock.toml` ran on the
+extracted core with the other blocks as schematics. Verdicts: `SIGNOFF OPEN` for bandtrim_clock
+(every failure stands in `signoff/pending`), `SIGNOFF PASS` for bandtrim_core. Only `SIGNOFF PASS`
+is signed off, so the clock as a whole is not.
+
+| row | limit | result | status |
+|---|---|---|---|
+| cal (after calibration) | 3 % | 0.03 % sf, 0.28 % tt, 0.82 % fs, 2.13 % ff; 10.5 % at ss (code 31 reaches 10.73 MHz) | open at ss |
+| cal_slow_hot, cal_fast_cold | 3 % | 1.09 % (ss, 110 C, code 31), 0.89 % (ff, -20 C, code 10) | met |
+| cal_mismatch (8 samples) | 3 % | 0.06 to 1.53 %, and 12.6 % at sample 7 (code 31) | open |
+| settle | 50 us | 47.1 us at tt, ff, sf, fs; not settled at ss | open at ss |
+| idd (tt) | 6 uA | 5.49 uA at code 19 | met |
+| idd_mismatch (own row, 8 samples) | 6 uA | 4.98 to 6.70 uA | open |
+| drift (tt, code 18) | 5 % | 3.43 % | met |
+| supply | 3 % | 2.10 % ff, 2.84 % fs, 3.57 % sf, 4.34 % tt, 5.18 % ss | open |
+| untrimmed (code 16) | 20 % | 9.03 to 14.84 MHz, worst 24.7 % (ss, -20 C, 1.6 V); no clock at fs, 110 C | open (design review R4) |
+| untrimmed_mismatch (16 samples) | 20 % | 9.21 to 12.81 MHz, worst 23.3 % | open |
+| startup | 2 us | 0.90 us ff, 3.02 fs, 3.10 tt, 4.07 sf, 4.95 us ss | open |
+| loop_margin (extracted core) | 45 deg | 52.7 ff, 60.0 fs, 71.4 tt, 71.6 sf, 76.2 deg ss | met in both configurations |
+| jitter (stretch) | 0.3 % | 0.32 to 0.42 % | stretch, missed |
+| logic, flow | | logic bench passes; flow setup slack 17.19 ns, hold slack 0.154 ns (fast) | met |
+| model_fit, drift_model | | the model is not built yet | open |
+
+The core (`layout/core.py`) is 70.84 x 86.04 um, 6095 um2, with Magic DRC clean, netgen LVS
+matched and both planted faults caught (bandtrim_core). In the CI run each whole-clock run (clock
+bench, one ngspice thread, EN through calibration to 55 us) took 15.9 to 24.9 minutes of wall time
+with up to ten runs sharing the eight cores, and the sign-off of bandtrim_clock took 71 minutes;
+the budget of 8 minutes a run and 30 minutes for CI is not met (`simulation_budget` in
+`signoff/pending`). The terms of the period at every corner and temperature are in
+`doc/design_notes.rst`.
 
 ## Setting up and testing
 
