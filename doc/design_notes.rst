@@ -815,7 +815,11 @@ stands in ``signoff/pending``.
   ss, -20 C, for 5.86 and 5.43 uA at tt); (4) Rb of 1000 um, which made ss erratic (800 um stopped the
   clock); (5) the L = 2 DAC twin with reference_units = 9, the present design, 10.73 MHz. The lever
   left is the code-independent part itself: a faster low decision and discharge (a wider discharge
-  diode and a shorter Rd, more trigger current), which changes the drawn core.
+  diode and a shorter Rd, more trigger current), which changes the drawn core. On the extracted
+  netlist with device sizes edited (not redrawn), ss, -20 C, 1.6 V, slow passives, code 31, a scratch
+  deck gave 10.94 MHz as drawn, 11.37 MHz with the diode's fingers twice as wide, 11.21 MHz at four
+  times (the undershoot grows), and 11.70 MHz with twice the width and Rd halved; T2 still takes 37 %
+  of the period there, most of it the low decision. None reaches 12 MHz with an LSB to spare alone.
 - **settle.** At ss the clock never comes within 3 % of 12 MHz (cal above).
 - **untrimmed.** Three attempts and the design's figures are above; the fs points at 110 C fail
   with the start-up defect.
