@@ -10,8 +10,6 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from bandtrim import measure
 
 # IB follows the reference's own law: a res_high_po like its Rs, and (T/300 K)^1.55 for its
@@ -130,25 +128,6 @@ end
 """
 
 
-def values(path, names):
-    """name = number lines from a file the deck wrote; every name asked for must be there."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasurementError(f"{path}: not written")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise measure.MeasurementError(f"{path}: '{line}' is not a number") from None
-    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
-    if missing:
-        raise measure.MeasurementError(f"{path}: no value for {', '.join(missing)}")
-    return found
-
-
 def last_point(path):
     """Node voltages at the last time point of an ASCII raw file."""
     text = Path(path).read_text(errors="replace")
@@ -171,7 +150,7 @@ def margin(folder, header, netlist):
     triangle = "dc 0.5 pwl(0 0.3 2u 0.3 12u 1.0 22u 0.3)"
     measure.ngspice(TRIP.format(header=header, netlist=netlist, fixture=fixture, copy=COPY.format(n=1, source=triangle, gain=IB_GAIN)),
         folder, "trip")
-    trip = values(Path(folder) / "trip.txt", ["v_high", "v_low"])
+    trip = measure.values(Path(folder) / "trip.txt", ["v_high", "v_low"])
     v_high, v_low = trip["v_high"], trip["v_low"]
     if not 0.1 < v_low < v_high:
         raise measure.MeasurementError(f"trip points {v_low:.3f} and {v_high:.3f} V make no hysteresis")
@@ -189,14 +168,14 @@ def margin(folder, header, netlist):
     }
     copies = "".join(COPY.format(n=n, source=source, gain=IB_GAIN) for n, source in sources.items())
     measure.ngspice(STATES.format(header=header, netlist=netlist, fixture=fixture, copies=copies), folder, "states")
-    droop = values(Path(folder) / "droop.txt", ["droop_mv"])["droop_mv"]
+    droop = measure.values(Path(folder) / "droop.txt", ["droop_mv"])["droop_mv"]
 
     state = last_point(Path(folder) / "state.raw")
     nodesets = "\n".join(f".nodeset v({name})={value:.6g}" for name, value in state.items()
                          if not name.split(".")[0].endswith("3"))
     held = "".join(COPY.format(n=n, source=f"dc {level}", gain=IB_GAIN) for n, level in ((1, low), (2, high)))
     measure.ngspice(AC.format(header=header, netlist=netlist, fixture=fixture, copies=held, nodesets=nodesets), folder, "ac")
-    result = values(Path(folder) / "ac.txt", ["state1", "state2", "vclk_v", "headroom_v", "margin1", "margin2"])
+    result = measure.values(Path(folder) / "ac.txt", ["state1", "state2", "vclk_v", "headroom_v", "margin1", "margin2"])
     if result["state1"] < 0.5 or result["state2"] > 0.5:
         raise measure.MeasurementError(f"the operating point left its phase (PH over VCLK {result['state1']:.2f} "
                                        f"discharging, {result['state2']:.2f} charging)")

@@ -183,6 +183,25 @@ def ngspice(deck, folder, name, timeout=1200):
         raise MeasurementError(f"ngspice failed on {name}, see {name}.log")
 
 
+def values(path, names):
+    """name = number lines from a file the deck wrote; every name asked for must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: not written")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise MeasurementError(f"{path}: '{line}' is not a number") from None
+    missing = [name for name in names if name not in found or not np.isfinite(found[name])]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
 def command(bench, compute):
     """Print a command bench's figures as 'name = value'; a failure goes to stderr with exit 1."""
     try:

@@ -122,8 +122,8 @@ def jitter(folder, header, netlist, root, vdd, temp):
     t_charge = period - t_discharge
 
     measure.ngspice(NOISE.format(header=header, netlist=netlist, mid=(v_high + v_low) / 2), folder, "noise")
-    values = dict(line.split(" = ") for line in (Path(folder) / "op.txt").read_text().splitlines())
-    icharge = abs(float(values["icharge"]))
+    values = measure.values(Path(folder) / "op.txt", ["icharge", "rtest"])
+    icharge = abs(values["icharge"])
     if icharge <= 0:
         raise measure.MeasurementError("no charge current at mid ramp")
 
@@ -132,7 +132,7 @@ def jitter(folder, header, netlist, root, vdd, temp):
     _, resistor_psd = spectrum(Path(folder) / "resistor_noise.dat")
 
     # poly resistors must make noise, or the estimate is void
-    resistance = float(values["rtest"])
+    resistance = values["rtest"]
     thermal = 4 * BOLTZMANN * (temp + 273.15) * resistance
     if not 0.5 < resistor_psd[0] / thermal < 2:
         raise measure.MeasurementError(f"res_high_po noise reads {resistor_psd[0]:.3g} V2/Hz, 4kTR is {thermal:.3g}")

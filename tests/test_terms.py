@@ -93,9 +93,9 @@ def test_every_temperature_must_be_there(tmp_path, capsys):
 # LOOP BENCH FILES
 def test_loop_values_need_every_name(tmp_path):
     (tmp_path / "ac.txt").write_text("margin1 = 61.2\nmargin2 = 48.5\n")
-    assert loop.values(tmp_path / "ac.txt", ["margin1", "margin2"]) == {"margin1": 61.2, "margin2": 48.5}
+    assert measure.values(tmp_path / "ac.txt", ["margin1", "margin2"]) == {"margin1": 61.2, "margin2": 48.5}
     with pytest.raises(measure.MeasurementError, match="no value for state1"):
-        loop.values(tmp_path / "ac.txt", ["state1"])
+        measure.values(tmp_path / "ac.txt", ["state1"])
 
 
 @pytest.mark.parametrize("text, message", [("margin1 = 6x1\n", "not a number"), ("", "no value"),
@@ -103,12 +103,12 @@ def test_loop_values_need_every_name(tmp_path):
 def test_garbled_loop_values_fail(tmp_path, text, message):
     (tmp_path / "ac.txt").write_text(text)
     with pytest.raises(measure.MeasurementError, match=message):
-        loop.values(tmp_path / "ac.txt", ["margin1"])
+        measure.values(tmp_path / "ac.txt", ["margin1"])
 
 
 def test_missing_loop_values_fail(tmp_path):
     with pytest.raises(measure.MeasurementError, match="not written"):
-        loop.values(tmp_path / "ac.txt", ["margin1"])
+        measure.values(tmp_path / "ac.txt", ["margin1"])
 
 
 RAW = """Title: states
