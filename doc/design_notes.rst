@@ -136,9 +136,13 @@ Trim DAC
   the DAC's current span must be wider than the frequency span. base_units = 9 gives I(0)/I(16) =
   0.36 and I(31)/I(16) = 1.6. On the schematic core reference_units = 7 (I(16) = 3.6 IREF) let ss at
   -20 C, 1.6 V reach 12 MHz at code 31. The drawn core is slower (see the layout notes), and there
-  ss at -20 C reached only 10.2 MHz at code 31 with the old DAC twin; the twin of the next entry
-  brought it to 14.4 MHz, and reference_units = 9 (I(16) = 2.8 IREF) gives 13.4 MHz there, below 7
-  MHz at ff, 110 C, code 0 (scratch deck, extracted core).
+  ss at -20 C reached only 10.2 MHz at code 31 with the old DAC twin.
+- **A scratch deck overstated the reach at ss.** With the L = 2 twin a scratch deck at ss, -20 C,
+  1.8 V gave 14.4 MHz at code 31 with reference_units = 7 and 13.4 MHz with 9 units, below 7 MHz at
+  ff, 110 C, code 0 (extracted core). Its header took typical passives, while the sign-off ss corner
+  takes slow ones: the CI run gave 10.73 MHz at ss, -20 C, 1.6 V, code 31 with 9 units, and cal
+  stays open there (rows still open). Scratch decks now take the passives of the corner they stand
+  for (res and cap high at ss, low at ff), as the later diode trials did.
 - **Every unit draws at every code, so the reference sets the supply current.** Idle units steer to
   the dump, so the DAC's draw follows IREF and reference_units, not the code. With the L = 2 twin at
   reference_units = 7 the whole clock drew 5.95 to 6.04 uA at tt, codes 12 to 14 (11.75 to 12.28
@@ -650,6 +654,10 @@ Benches
   and a plain .op, a DC sweep from below or a nodeset on the pins all landed in the discharging
   phase. The bench reaches each phase by a transient, dumps every node voltage, and starts the AC
   runs' operating point from them as nodesets; it fails if a copy left its phase.
+- **The terms bench lost every figure when one temperature stopped.** At fs, 110 C the clock does not
+  run, and the post failed before printing the -20 and 27 C terms. It now prints the temperatures
+  that ran and still fails the bench, with each missing temperature named (unit test with one
+  temperature present).
 - **The terms bench read its own vectors.** A vector named chg made later reads of the net chg
   return the vector; the running copy's vectors are named run_*.
 

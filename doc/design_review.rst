@@ -8,7 +8,8 @@ cut and reviewed again (R8 to R12, m9), and the change to the relaxation core de
 `Second cut of the core`_ was reviewed once more before it was built (C1 to C3). The table keeps each
 failing case, its severity, the fix, and the run that covers it as that run exists in the project
 now. Runs are those of ``signoff/bandtrim_clock.toml`` and ``signoff/bandtrim_core.toml``; a row
-marked *pending* stands in ``signoff/pending`` with its figure.
+marked *pending* stands in ``signoff/pending`` with its figure. Figures in the Run column come from
+the CI run of commit f23143b given in the README (Results), unless a row names another run.
 
 Serious findings
 ----------------
@@ -179,8 +180,8 @@ Minor findings
    * - m9
      - The simulation budget was set at the wrong corner and total.
      - Measured at ff, 110 C: see the simulation budget in the design notes.
-     - CI log; the budget is *pending* as simulation_budget (about 17 minutes a whole-clock run on
-       the extracted core)
+     - CI log; the budget is *pending* as simulation_budget (15.9 to 24.9 minutes of wall time a
+       whole-clock run on the extracted core, 75 minutes for CI)
 
 Findings of the first cut's waveforms
 -------------------------------------
