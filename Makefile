@@ -55,11 +55,16 @@ model sweep datasheet:
 clean:
 	rm -rf build
 
-# the project's test command: unit tests, then every sign-off configuration, whole
+# the project's test command: unit tests, then every sign-off configuration, whole; the
+# configurations run side by side, each into its own log, which is printed when all have ended
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: kit rtl
 	$(PYTHON) -m pytest -q
-	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/check
+	pids=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/check/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; exit $$status
 
 # calibration plots from the clock-bench waveforms of the last sign-off run
 CLOCK_RUNS := build/signoff/bandtrim_clock/spec/clock

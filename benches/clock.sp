@@ -34,10 +34,15 @@ cdone done 0 5f
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 in any deck with XSPICE devices; 3 takes 18 % off the run and keeps the
+* calibrated frequency within 0.1 % of it at tt and ff, while 7 moved it 0.12 % at tt
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(clk_out) v(en) v(done) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-tran 0.5n 55u
+* done rises about 48.1 us in, and the calibrated clock is read over the last 3.9 us
+tran 0.5n 52u
+rusage time
 let clk_out = v(clk_out)
 let en = v(en)
 let done = v(done)

@@ -19,13 +19,17 @@ save v(clk_out)
 set worst = 0
 foreach code 0 16 31
   alterparam code=$code
+  * code 0 at ss runs near 4.5 MHz: 24 periods after the 4.5 us start need 10 us
+  set tstop = 7.5u
+  if $code = 0
+    set tstop = 10u
+  end
   set fmin = 1e30
   set fmax = 0
   foreach supply 1.6 1.95
     alterparam vdd=$supply
     reset
-    * code 0 at ss runs near 4.5 MHz: 24 periods after the 4.5 us start need 10 us
-    tran 0.5n 10u
+    tran 0.5n $tstop
     meas tran tspan trig v(clk_out) val=0.8 td=4.5u rise=1 targ v(clk_out) val=0.8 td=4.5u rise=25
     let f = 24 / tspan
     echo "code $code at $supply V: $&f Hz"

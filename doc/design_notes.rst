@@ -700,16 +700,108 @@ Any coarser step moves the calibrated and mid-code frequency by more than the 0.
 change of step, and the KLU solver moved it by 0.13 % for 8 % less time. The CPU times were taken
 with other runs on the machine and scatter by about 10 %.
 
-On the extracted core a whole-clock run is slower. In the sign-off run of the working tree that
-preceded the README's CI run, the first eight clock-bench runs (five corners and three mismatch
-samples, one ngspice thread each on eight cores) all took about 17 minutes of wall time, which is
-their CPU time within the scatter above, and the sign-off of bandtrim_clock took 61 minutes, of
-which the last 17 held only the two crossing rows' clock runs. The budget of 8 minutes of one core a
-run and 30 minutes for CI is not met and stands as the project's row simulation_budget. In the
-CI run of commit f23143b (README) the whole-clock runs took 15.9 to 24.9 minutes of wall time, with
-up to two scratch runs beside CI's eight for part of it, and CI took 75 minutes. The next
-steps are fewer saved nodes in the clock bench, a tail after done cut from 8 to 3 us (checked at tt
-and ff against the 0.1 % and 0.1 us bounds), and a reduced DAC (the units stay separate instances).
+On the extracted core a whole-clock run is slower. In the CI run of commit f23143b the whole-clock
+runs took 15.9 to 24.9 minutes of wall time with up to ten runs on the eight cores, the sign-off of
+bandtrim_clock took 71 minutes, and its last 18 minutes held only the two crossing rows' clock runs.
+
+- **The clock bench ran at trtol = 1.** ngspice lowers trtol from 7 to 1 in any deck that holds
+  XSPICE devices (its log says "Reducing trtol to 1 for xspice 'A' devices"), so the clock bench
+  alone ran at the tighter truncation tolerance; `set xtrtol=N` sets it. On 8 us of the clock bench
+  at tt (extracted core, three copies side by side with four other runs on the machine) trtol = 1
+  took 145 s of CPU and 21114 time points, trtol = 3 took 119 s (-18 %) and 17885 points, and
+  trtol = 7 took 114 s (-22 %) and 16420 points. An earlier set on a quieter machine gave 85.8 s at
+  trtol = 1 and 62.4 s at 7, 60.6 s at 7 with the code held and no co-simulation (so d_cosim itself
+  costs little), 61.1 s with device bypass and 67.9 s with KLU.
+- **The tail after done** went from 55 to 52 us of transient, so done (about 48.1 us) leaves 3.9 us
+  for the calibrated clock (about 47 periods) and 1.9 us for the supply current.
+
+Against the old settings, on the same extracted core, logic and ngspice start-up file (old: the CI
+run of commit f23143b; new: copies of its decks with the changes, run with four or five other runs
+on the machine; trtol = 7 at tt by ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and setting
+     - Code
+     - Calibrated frequency (MHz)
+     - Settle (us)
+     - Supply current (uA)
+     - CPU time (s)
+   * - tt, trtol 1, 55 us (old)
+     - 19
+     - 11.9658
+     - 47.1008
+     - 5.487
+     - not recorded
+   * - tt, trtol 3, 52 us (new)
+     - 19
+     - 11.9707 (+0.04 %)
+     - 47.1008
+     - 5.554 (+1.2 %)
+     - 876
+   * - tt, trtol 7, 52 us
+     - 19
+     - 11.9513 (-0.12 %)
+     - 47.101
+     - 5.532 (+0.8 %)
+     - 680
+   * - ff, trtol 1, 55 us (old)
+     - 8
+     - 11.7446
+     - 47.101
+     - 8.711
+     - not recorded
+   * - ff, trtol 3, 52 us (new)
+     - 8
+     - 11.7345 (-0.09 %)
+     - 47.101
+     - 8.813 (+1.2 %)
+     - 873
+   * - ff, trtol 7, 52 us
+     - 8
+     - 11.7415 (-0.03 %)
+     - 47.101
+     - 8.944 (+2.7 %)
+     - 781
+
+trtol = 7 moved the calibrated frequency at tt by more than the 0.1 % we allow a change of step, so
+the bench runs at 3, which keeps the code and settle time and moves the frequency by 0.04 and
+0.09 %. The CPU times in the table were taken under different loads and compare only within a
+column of the profile above. Read over the same window (done + 2 us to 52 us), the old run gives
+5.491 uA at tt, so the shorter tail accounts for 0.07 % of the supply current's change and trtol for
+the rest. The supply current is the figure most sensitive to the time step, because it integrates
+the switching spikes. On a copy of the clock bench at tt with code 16 held, read from 5 to 8 us
+(without the start-up file, which moves the figures by up to 0.1 %):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Frequency (MHz)
+     - Supply current (uA)
+   * - trtol 1, 0.25 ns
+     - 11.4278
+     - 5.4073
+   * - trtol 7, 0.25 ns
+     - 11.4347
+     - 5.4577
+   * - trtol 1, 0.5 ns
+     - 11.4561
+     - 5.4399
+   * - trtol 7, 0.5 ns (the analog benches)
+     - 11.4684
+     - 5.5166
+
+At the benches' settings the frequency reads 0.25 to 0.36 % and the supply current 0.6 to 2.0 %
+above the finest setting, both upwards, so the idd rows are judged on a slightly pessimistic
+figure.
+- **The supply bench** runs codes 16 and 31 to 7.5 us (code 0 still to 10 us), which keeps 24
+  periods in the window at ss, -20 C, 1.6 V, where code 16 runs at 9.02 MHz. Its figures at ss are
+  unchanged to the last printed digit (signoff sim, supply, ss, against the CI run of f23143b), for
+  50 us of transient a corner instead of 60 us.
+- **The two configurations run side by side** in the project's test command, each into its own
+  log, so the core's sign-off (about 4 minutes) no longer waits for the clock's.
 
 Calibration logic
 -----------------
