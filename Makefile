@@ -34,7 +34,7 @@ signoff: kit rtl
 
 # each block's shortest bench at the crossings, outside CI; the table goes to doc/crossings.rst
 crossings: kit rtl
-	$(PYTHON) tools/crossings.py
+	PYTHONPATH=. $(PYTHON) tools/crossings.py
 
 # the drawn core
 gds: build/gds/core.gds

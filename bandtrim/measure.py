@@ -172,15 +172,17 @@ def post(bench, filename, figures):
 
 
 # COMMAND BENCHES
-def ngspice(deck, folder, name, timeout=1200):
-    """Run one deck in folder. A non-zero exit, an error line or a failed measure is an error."""
+def ngspice(deck, folder, name, timeout=1200, env=None):
+    """Run one deck in folder and return its log. A non-zero exit, an error line or a failed measure is an error."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True,
+                            timeout=timeout)
     log = result.stdout + result.stderr
     (Path(folder) / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|measure.*failed", log, re.I | re.M):
         raise MeasurementError(f"ngspice failed on {name}, see {name}.log")
+    return log
 
 
 def values(path, names):

@@ -10,7 +10,10 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from bandtrim import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -66,15 +69,12 @@ def run_deck(folder, deck, post, point):
     process, temp, vdd, passives = point
     title, _, body = (ROOT / deck).read_text().partition("\n")
     text = f"{title}\n{header(process, temp, vdd, passives)}{netlist()}{body.replace('$ROOT', str(ROOT))}"
-    (folder / "run.sp").write_text(text)
     env = environment(folder)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, capture_output=True, text=True,
-                            timeout=3600)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode or re.search(r"^\s*error\b|simulation\(s\) aborted", log, re.I | re.M):
-        return {"failed": "ngspice, see run.log"}
-    figures = dict(FIGURE.findall(result.stdout))
+    try:
+        log = measure.ngspice(text, folder, "run", timeout=3600, env=env)
+    except (measure.MeasurementError, subprocess.TimeoutExpired) as error:
+        return {"failed": str(error)}
+    figures = dict(FIGURE.findall(log))
     if post:
         env.update(SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), SIGNOFF_TEMP=str(temp))
         done = subprocess.run([sys.executable, "-m", post], cwd=ROOT, env=env, capture_output=True, text=True)
@@ -103,19 +103,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="doc/crossings.rst")
     parser.add_argument("--build", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side, one thread each")
     arguments = parser.parse_args()
 
-    rows = []
-    for name, point in POINTS.items():
-        for block, (deck, post) in DECKS.items():
-            folder = ROOT / arguments.build / re.sub(r"\W+", "_", name).strip("_") / block
-            folder.mkdir(parents=True, exist_ok=True)
-            print(f"crossings: {block} at {name}", flush=True)
-            rows.append((name, block, deck, run_deck(folder, deck, post, point)))
-        folder = ROOT / arguments.build / re.sub(r"\W+", "_", name).strip("_") / "loop"
+    def run(job):
+        name, block, deck, post = job
+        point = POINTS[name]
+        folder = ROOT / arguments.build / re.sub(r"\W+", "_", name).strip("_") / (block if post != "loop" else "loop")
         folder.mkdir(parents=True, exist_ok=True)
-        print(f"crossings: core loop at {name}", flush=True)
-        rows.append((name, "core", "bandtrim/loop.py", run_loop(folder, point)))
+        print(f"crossings: {block} {deck} at {name}", flush=True)
+        figures = run_loop(folder, point) if post == "loop" else run_deck(folder, deck, post, point)
+        return name, block, deck, figures
+
+    jobs = []
+    for name in POINTS:
+        jobs += [(name, block, deck, post) for block, (deck, post) in DECKS.items()]
+        jobs.append((name, "core", "bandtrim/loop.py", "loop"))
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        rows = list(pool.map(run, jobs))
 
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip():
