@@ -57,6 +57,9 @@ Current reference
 - **Mismatch draws follow netlist order.** The kit draws mismatch per instance in netlist order, so
   the same pair read 2.2 % and 3.1 % over 48 seeds in two netlists. The IDAC/IB sigma is 2.5 % over
   64 seeds at tt; a per-device sensitivity estimate gives the same.
+- **A wrapper moves the draws.** Putting a device inside a subckt to switch its mismatch off moves
+  every later draw, because ngspice draws deeper instances later, so such a run is another sample.
+  A mismatch_factor parameter on a block's own instance keeps the other blocks' draws.
 
 - **The deliberate non-PTAT term.** The terms bench (below) showed the drift at tt following the
   charge current, which rose with IB, faster than the hysteresis and the discharge. The DAC twin
@@ -66,6 +69,17 @@ Current reference
   -20 / 27 / 110 C (-6.2 / +5.4 % to -3.5 / +1.2 %; terms bench). The price is matching: the twin
   has 8.9 um2 against 36 um2, so the IDAC/IB sigma rises by about 1.6 times (from 2.5 % over 64
   seeds; not rerun), which calibration removes and untrimmed_mismatch does not.
+- **IB carries the supply spread.** bias_ref alone at tt over 48 seeds gives IB a sigma of 11.2 %
+  and IDAC/IB 3.8 %. Taking one group's mismatch at a time, the 1.8/2 mirror diode XMP2 gives IB
+  8.0 %, XMP1 3.3 %, the NMOS pair 2.7 % and the IB output 1.8 %; the 4.45/2 twin gives IDAC/IB
+  3.1 %, the IB output 1.8 % and the NMOS IDAC mirror 0.7 %. The whole clock's current follows IB:
+  at tt, code 16, sample 5 has IB 28 % high and draws 6.87 uA (scratch untrimmed deck).
+- **Stacked L = 2 devices do not act as one longer device.** Two 3.6/2 devices in series in place of
+  each 1.8/2 mirror device (four times the area) raised IB from 149 to 212 nA at tt and cut its rise
+  from 1.77 to 1.52 times over -20 to 110 C. Two 8.9/2 devices in series as the DAC twin cut the
+  IDAC/IB fall over the same range from 13.6 % to 8.4 % (bias_ref alone, nominal). The upper device
+  runs at a few tens of millivolts and misses the DIBL of a single device. Neither was kept, because
+  the drift balance rests on both slopes.
 
 Trim DAC
 --------
@@ -150,6 +164,12 @@ Trim DAC
   units 5.16 and 5.27 uA, with mid code at 10.91 MHz (scratch deck, extracted core, tt). Nine units
   keep mid code within 5 % at tt; the supply current at the code found stays above the 5.4 uA we
   aimed at (see the rows still open).
+- **The gate loop's copies set the DAC's mismatch.** I(16)/IREF had a sigma of 3.4 % (DAC alone,
+  tt, 32 seeds), and the loop devices alone gave 4.3 %: XMERR, XMCOPY, XMSENSE and XMPULL were
+  0.42/1, and the two m = 2 copies took one draw of a single device. At 0.84/2, with mult on the
+  copies, the sigma is 1.5 %. I(16) stays at 876 nA for 351 nA of IREF, and the current settles to
+  1 % in 0.91 us from EN instead of 1.05 us (DAC alone, tt, 27 C). The drift bench at tt reads
+  3.52 % (code 18, worst at -20 C) against 3.43 % before, and mid code 11.49 MHz (untrimmed bench).
 
 Level shifter
 -------------
@@ -831,9 +851,25 @@ stands in ``signoff/pending``.
 - **settle.** At ss the clock never comes within 3 % of 12 MHz (cal above).
 - **untrimmed.** Three attempts and the design's figures are above; the fs points at 110 C fail
   with the start-up defect.
-- **untrimmed_mismatch.** 23.3 % at tt sample 7 (9.21 MHz); 16 samples from 9.21 to 12.81 MHz. The
-  DAC twin now has a quarter of the IB output's area, which widens the IDAC/IB spread. No attempt
-  has been aimed at this row in this cut.
+- **untrimmed_mismatch.** 23.2 % at tt sample 7 (9.22 MHz); 16 samples from 9.22 to 12.66 MHz,
+  sigma 0.89 MHz (untrimmed bench, tt, with the larger DAC loop devices; 9.21 to 12.81 MHz and
+  0.94 MHz before). The core sets this row. A mismatch_factor parameter on one block's instance
+  turns that block's draws off and leaves the others' draws as they were, so a scratch untrimmed
+  deck at tt, code 16 splits each sample by block against the nominal 11.48 MHz:
+
+  - sample 7, -19.8 %: core alone -22.0 %, bias_ref +1.1 %, trim_dac +0.2 %. In the core-only run
+    T2 is 50.8 ns against 31.3 ns, VCLK 47 mV low and the floor of CHG 29 mV low.
+  - sample 4, -12.2 %: core -10.1 %, trim_dac -5.4 %, bias_ref +3.0 %.
+  - sample 13, -10.6 %: core -6.2 %, bias_ref -6.0 %, trim_dac +1.3 %.
+  - sample 2, +11.6 %: core +13.1 %, bias_ref -2.5 %, trim_dac +1.7 %.
+
+  Over the 16 samples, with the currents read in the same runs, IDAC/IB accounts for a sigma of
+  2.2 % of f, the DAC's charge current per IDAC for 2.4 %, and IB with the core for 8.4 %, in 8.5 %
+  all told. With bias_ref and trim_dac free of mismatch, sample 7 would still read 25 % below
+  12 MHz. The core's lever is the one named for cal at ss: a discharge that rests well below V_L,
+  so T2 stops following a few millivolts of V_L, VCLK and the low decision. The replica Mp1 and the
+  trigger's Mp4 and Mpu are pfet_01v8_lvt at 0.84/1, about 12 mV of threshold sigma each; the
+  same W/L on four times the area would halve it, at the cost of load on CHG and IB.
 - **supply.** 5.2 % at ss, 4.3 % at tt, 3.6 % at sf, 2.1 % at ff and 2.8 % at fs, read after
   settling. At tt the change grows with code (0.34, 2.16 and 4.34 % at codes 0, 16 and 31). A
   scratch deck at tt, 27 C, code 31 (extracted core) gave 13.84 and 14.38 MHz at 1.6 and 1.95 V: the
@@ -863,8 +899,12 @@ stands in ``signoff/pending``.
   start-up latch, the bias start-up rework (about 60 kick sizings, a detector-ended kick, a boost kick,
   cross-coupling capacitors) and five DAC slew schemes (trim DAC notes).
 - **idd_mismatch** (the project's own row). 6.70 uA at tt sample 5 (code 15); 4.98 to 6.70 uA over
-  the eight samples, 5.49 uA at tt without mismatch. Every DAC unit draws at every code, so a sample
-  whose IDAC/IB is high trims to a low code and draws the full DAC current at a higher IDAC.
+  the eight samples, 5.49 uA at tt without mismatch. The spread follows IB, not IDAC/IB: every
+  block's current scales with IB, whose sigma is 11 % (current reference notes), and at tt, code 16
+  the scratch untrimmed deck gives sample 5 an IB 28 % high and 6.87 uA. The lever is the 1.8/2
+  mirror diode XMP2 (8 % of IB alone), but a larger mirror at the same W/L changes IB's temperature
+  law and with it the drift balance (current reference notes). The clock bench was not rerun at
+  the eight samples after the DAC loop change, which moves no supply current (DAC alone, tt).
 - **fs_hot_start** (the project's own row). See the pseudo-supply notes.
 - **simulation_budget** (the project's own row). See the simulation budget above.
 - **model_fit and drift_model.** The model is not built yet.

@@ -109,15 +109,17 @@ XMPHB VSS PHB COM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 * GATE, looks like a missing current at IREF, and at a gain of 6 the loop already rings.
 XMDIO ADIO GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units} mult={diode_units}
 XMDIOC GATE CASCODE ADIO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units}
-* 13 nA at tt, 0.8 to 0.95 V below VDD, leaves the sink 0.65 V or more at ss, 1.6 V (DAC bench)
-XMERR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMCOPY COPY IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+* 13 nA at tt, 0.8 to 0.95 V below VDD, leaves the sink 0.65 V or more at ss, 1.6 V (DAC bench).
+* The copy ratio carries straight into I(16)/IREF: at 0.42/1 the loop devices alone gave it a sigma
+* of 4.3 %, so they are 0.84/2, the same W/L on four times the area (1.5 % in all, 32 seeds at tt).
+XMERR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMCOPY COPY IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
 XMCOPYC SENSE IREF COPY VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 * The sense diode and the pull-down sit under equal lvt cascodes, so both have the same drain voltage
 * and the gain holds over temperature. With a bare diode the loop share moved from 6.2 to 5.6 % at ss.
-XMSENSE SENSEA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSENSE SENSEA SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMSENSEC SENSE SENSE SENSEA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMPULL PULL SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
+XMPULL PULL SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
 XMPULLC GATE SENSE PULL VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
 * with EN low, an IREF that already flows cannot pull GATE off its precharge
 XMSRST SENSE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
