@@ -123,8 +123,9 @@ Trim DAC
   short reference and base units (L = 5 to 5.5 um against L = 20 um bits) moved the code-16 current
   +2 % at -20 C and -6 % at 110 C. The second cut uses one device and length for reference, base,
   loop diode and units (I(16)/IREF moves at most 0.37 % from -20 to 110 C at any corner), one
-  cascode per bit, and a proportional gate-line loop that takes 5 % of IREF. It has 78 transistors
-  against about 180, draws 73 nA beside its steered current at tt, and cut the CPU time of a 7.5 us
+  cascode per bit, and a proportional gate-line loop whose share of IREF is diode_units/(4
+  reference_units), 11 % at nine reference units (35 nA at tt, operating point at code 16). It has
+  78 transistors against about 180, draws 73 nA beside its steered current at tt, and cut the CPU time of a 7.5 us
   untrimmed run from 123 s to 81 s (DAC bench and a scratch untrimmed deck, tt).
 - **Unit drains collapsed below VSS when the gate line fell.** An L = 20 um unit has about -14 fF of
   drain charge to gate and almost no drain capacitance, so a falling gate line drags the cascode

@@ -104,12 +104,12 @@ XMPHB VSS PHB COM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 
 * GATE LOOP
 * XMERR takes the part of IREF that the reference does not carry, a copy 4 times larger pulls GATE
-* down and XMDIO pulls it up. In balance XMERR carries diode_units/(4 reference_units) of IREF, 5 %,
+* down and XMDIO pulls it up. In balance XMERR carries diode_units/(4 reference_units) of IREF, 11 %,
 * a ratio of devices only. Keep the gain at 4: the drain charge of the long reference, moving with
 * GATE, looks like a missing current at IREF, and at a gain of 6 the loop already rings.
 XMDIO ADIO GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units} mult={diode_units}
 XMDIOC GATE CASCODE ADIO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units}
-* 13 nA at tt, 0.8 to 0.95 V below VDD, leaves the sink 0.65 V or more at ss, 1.6 V (DAC bench).
+* 35 nA at tt with IREF 0.93 V below VDD (operating point at code 16).
 * The copy ratio carries straight into I(16)/IREF: at 0.42/1 the loop devices alone gave it a sigma
 * of 4.3 %, so they are 0.84/2, the same W/L on four times the area (1.5 % in all, 32 seeds at tt).
 XMERR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
