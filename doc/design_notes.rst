@@ -183,12 +183,13 @@ Second cut: trigger and discharge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the charging phase the trigger's node Y is pulled up by Mp4 (gate CHG) and down by four replica
-NMOS currents (4 IB); in the discharging phase it is pulled down by Mn4 and up by four replica PMOS
-currents. So V_H = VCLK - VSG(Mp4) and V_L = VGS(Mn4), each at twice the replica's current density,
-and with VCLK = VSG(Mp1) + VGS(Mn1) + IB Rb the hysteresis is IB Rb - 2 n UT ln 2. C1 discharges
-through Rd into a diode of four trigger NMOS units, so its current at V_L is a fixed multiple of the
-trigger's own reference at every skew. At fs the untrimmed clock now runs within 4 % of tt (scratch
-untrimmed deck, code 16: 11.89 MHz at fs, 12.39 at tt, 12.68 at sf).
+NMOS currents (4 IB); in the discharging phase it is pulled down by Mn4 and up by six replica PMOS
+currents. So V_H = VCLK - VSG(Mp4) at twice the replica's current density and V_L = VGS(Mn4) at
+three times, and with VCLK = VSG(Mp1) + VGS(Mn1) + IB Rb the hysteresis is IB Rb - n UT ln 6. C1
+discharges through Rd into a diode of eight trigger NMOS units, so its current at V_L is a fixed
+multiple of the trigger's own reference at every skew. With four PMOS currents, four diode units and
+Rd of 12 um the untrimmed clock ran within 4 % of tt at fs (scratch untrimmed deck, schematic core,
+code 16: 11.89 MHz at fs, 12.39 at tt, 12.68 at sf); the faster discharge below changed that.
 
 - **The discharge switch starved at fs.** With the switch between C1 and Rd, PH at VCLK (1.05 V at
   fs) left it 0.6 V of gate drive, and C1 fell at 0.2 uA (2.5 MHz at code 16). The switch sits at

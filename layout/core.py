@@ -660,8 +660,9 @@ MATCHED_P = {"U": ("PU", "IB"), "B": ("P4", "CHG"), "A": ("D1", "IB")}
 HOLD = Part(PLVT, 0.42, 0.35, 1, "CHG", "EN", "VSS")
 DECOUPLING = Part(NMOS, 10, 10, 3, "VSS", "VCLK", "VSS")
 C1_PLATE = 8.7
-RB = (1300, 32)  # total length and segments of Rb, and of RZ below
+RB = (1430.4, 32)  # total length and segments of Rb, and of RZ below
 RZ = (1120, 28)
+RD = 6
 
 # the feedback path (D1, M, VG) sits in one column above the replica, start-up to either side
 # M leaves Mn4 past its gate contact, so it meets Mp3 and Mp4 in the gate channel without a riser
@@ -700,6 +701,7 @@ SUPPLY_P = [
 COMPENSATION = Part(PLVT, 10, 10, 3, "VDD", "GZ", "VDD")  # Cza, Czb, Czc
 # start-up detector: twins of Mp1 and of Mn1 beside the matched rows, on the side away from the trigger
 DETECT_P = Part(PLVT, 0.84, 1, 2, "VCLK", "IB", "KD")  # Mdeta, Mdetb
+PULL_UP = Part(PLVT, 0.84, 1, 2, "VCLK", "IB", "PU")  # Mpue, Mpuf, beyond the detector
 DETECT_N = Part(NLVT, 0.84, 1, 1, "VSS", "VBN", "DS")  # Mdl
 RELEASE = Part(NMOS, 0.42, 0.35, 1, "IB", "ENB", "VSS")  # Moffb, beside the IB riser
 # N4 and P4 load the trigger's decisions far more than PD and PU do, so they run nearest their rows
@@ -873,9 +875,9 @@ def cluster(cell, x, y, rail_end):
 
 
 # DISCHARGE STRIP
-# Mdio as two 1.68 um fingers around the two 1.0 um fingers of Mdis, on one diffusion: D -D- S -PH- VSS -PH- S -D- D,
+# Mdio as two 3.36 um fingers around the two 1.0 um fingers of Mdis, on one diffusion: D -D- S -PH- VSS -PH- S -D- D,
 # so S never leaves the strip and D only reaches Rd. Regions and gates from the left edge: (start, end) along x.
-DIODE_W, SWITCH_W = 1.68, 1.0
+DIODE_W, SWITCH_W = 3.36, 1.0
 DIODE_GATES = [(0.29, 1.29), (2.66, 3.66)]
 SWITCH_GATES = [(1.68, 1.83), (2.12, 2.27)]
 STRIP_CONTACTS = {"D": [0.145, 3.805], "S": [1.435, 2.515], "VSS": [1.975]}
@@ -988,12 +990,11 @@ def build(path):
     trigger_n, trigger_p = Row("trigger_n", "top"), Row("trigger_p", "bottom")
     decoupling = trigger_n.part(DECOUPLING, 0.5, tall=True, apart=True)
     left_n = width([RELEASE, DETECT_N]) + 0.6
-    left_p = width([DETECT_P]) + DIFF_SPACE
+    left_p = width([PULL_UP, DETECT_P]) + DIFF_SPACE
     x = snap(max(decoupling + 1.0 + left_n, decoupling + 0.85 + left_p))
     sequence(trigger_n, [RELEASE, DETECT_N], snap(x - left_n + DIFF_SPACE))
     release = snap(x - left_n + DIFF_SPACE + SOURCE_DRAIN + RELEASE.l / 2)
-    detect = snap(x - left_p)
-    trigger_p.part(DETECT_P, detect)
+    detect = sequence(trigger_p, [PULL_UP, DETECT_P], snap(x - left_p))[1]
     row_centre = snap(x + SOURCE_DRAIN + 0.5)
     trigger_n.matched(NLVT, row_centre, 0.84, 1, [MATCHED_N[u] for u in ORDER], "VSS", shield=True)
     trigger_p.matched(PLVT, row_centre, 0.84, 1, [MATCHED_P[u] for u in ORDER], "VCLK")
@@ -1036,10 +1037,10 @@ def build(path):
     supply_p.part(COMPENSATION, snap(start - DIFF_SPACE - width([COMPENSATION])), tall=True)
 
     # RD
-    # Rd stops short of the stub that rises from the far end of Rb
+    # Rd stops short of the stub that rises from the far end of Rb, and its CHG end reaches the riser along ch0
     rd_y = snap(height + 1.5)
-    rd_x = min(chg_x - RES_HEAD / 2, vbn_end.x0 - 0.4 - 12 - 2 * RES_HEAD)
-    chg_pad, d_pad = resistor_across(top, snap(rd_x), rd_y, 12)
+    rd_x = vbn_end.x0 - 0.4 - RD - 2 * RES_HEAD
+    chg_pad, d_pad = resistor_across(top, snap(rd_x), rd_y, RD)
     # the discharge strip sits right of the cluster with its D contact over Rd's far end
     strip_x = snap(centre(d_pad)[0] - STRIP_CONTACTS["D"][1])
     if strip_x < cluster_right + 0.6:

@@ -7,40 +7,40 @@ XMOFFV VCLK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 
 XMOFFB IB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * REPLICA STACK
-* IB Rb, about 0.19 V at tt and 27 C, less 2 n UT ln 2 from the trigger, sets the hysteresis;
-* 1300 um in the 32 segments of the drawn array
-XRB1 IB RB1 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB19 RB18 RB19 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB20 RB19 RB20 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB21 RB20 RB21 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB22 RB21 RB22 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB23 RB22 RB23 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB24 RB23 RB24 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB25 RB24 RB25 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB26 RB25 RB26 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB27 RB26 RB27 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB28 RB27 RB28 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB29 RB28 RB29 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB30 RB29 RB30 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB31 RB30 RB31 VSS sky130_fd_pr__res_high_po_0p35 l=40.625
-XRB32 RB31 VBN VSS sky130_fd_pr__res_high_po_0p35 l=40.625
+* IB Rb, about 0.21 V at tt and 27 C, less n UT ln 6 from the trigger, sets the hysteresis;
+* 1430 um in the 32 segments of the drawn array gives back what the six pull-up currents took
+XRB1 IB RB1 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB2 RB1 RB2 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB3 RB2 RB3 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB4 RB3 RB4 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB5 RB4 RB5 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB6 RB5 RB6 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB7 RB6 RB7 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB8 RB7 RB8 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB9 RB8 RB9 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB10 RB9 RB10 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB11 RB10 RB11 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB12 RB11 RB12 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB13 RB12 RB13 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB14 RB13 RB14 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB15 RB14 RB15 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB16 RB15 RB16 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB17 RB16 RB17 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB18 RB17 RB18 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB19 RB18 RB19 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB20 RB19 RB20 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB21 RB20 RB21 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB22 RB21 RB22 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB23 RB22 RB23 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB24 RB23 RB24 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB25 RB24 RB25 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB26 RB25 RB26 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB27 RB26 RB27 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB28 RB27 RB28 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB29 RB28 RB29 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB30 RB29 RB30 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB31 RB30 RB31 VSS sky130_fd_pr__res_high_po_0p35 l=44.7
+XRB32 RB31 VBN VSS sky130_fd_pr__res_high_po_0p35 l=44.7
 * twin of the trigger's NMOS units, 180 nA/um at gm/ID 23 (gmid_nfet_01v8_lvt_tt_27)
 XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

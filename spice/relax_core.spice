@@ -4,10 +4,11 @@
 XC1 CHG VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 
 * DISCHARGE
-* C1 falls through Rd into a diode of four trigger NMOS units, so the discharge slows near the low trip
-* point at every process skew instead of resting on a fixed clamp
-XRD CHG D VSS sky130_fd_pr__res_high_po_0p35 l=12
-XMDIO D D S VSS sky130_fd_pr__nfet_01v8_lvt w=3.36 l=1 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* C1 falls through Rd into a diode of eight trigger NMOS units, so its current at the low trip point
+* is a fixed multiple of the trigger's reference at every process skew. Four units left the diode's
+* resting level just below V_L, and the slow tail turned every millivolt of V_L into period.
+XRD CHG D VSS sky130_fd_pr__res_high_po_0p35 l=6
+XMDIO D D S VSS sky130_fd_pr__nfet_01v8_lvt w=6.72 l=1 ad=1.95 as=1.95 pd=14.02 ps=14.02
 * switch at the foot, so PH drives it with the whole of VCLK at fs
 XMDIS S PH VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pulls CHG down to about one PMOS threshold while disabled, because no enable-bar exists without VDD
@@ -15,8 +16,9 @@ XMHOLD VSS EN CHG VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.1
 
 * SCHMITT TRIGGER
 * Charging: Mp4 against 4 IB from Mpd, so V_H = VCLK - VSG(Mp4) at twice the replica's density.
-* Discharging: Mn4 against 4 IB from Mpu, so V_L = VGS(Mn4) at twice the replica's density.
-* The density ratio of 2 takes 2 n UT ln 2 off IB Rb and balances the drift of the decision delays.
+* Discharging: Mn4 against 6 IB from Mpu, so V_L = VGS(Mn4) at three times the replica's density.
+* The ratios take n UT ln 6 off IB Rb. The stronger pull-up shortens the low decision, which set
+* most of the code-independent part of the period at ss.
 XMP4A P4 CHG VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMP4B P4 CHG VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSP Y V1 P4 VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -33,6 +35,9 @@ XMPUA PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 p
 XMPUB PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPUC PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMPUD PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* two more outside the matched row; a mirror error here moves V_L only by its logarithm
+XMPUE PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMPUF PU IB VCLK VCLK sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSPU Y V2 PU VCLK sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * STATE

@@ -28,10 +28,10 @@ The supply range is 1.6 to 1.95 V and the temperature range -20 to 110 C.
 
 The trigger compares its input devices with fixed replica currents: in the charging phase a PMOS
 twin of the replica against four replica NMOS currents, in the discharging phase an NMOS twin
-against four replica PMOS currents. Both trip points are then fixed offsets from the replica's own
-levels, and the hysteresis is IB Rb less 2 n UT ln 2. C1 discharges through Rd into a diode of
+against six replica PMOS currents. Both trip points are then fixed offsets from the replica's own
+levels, and the hysteresis is IB Rb less n UT ln 6. C1 discharges through Rd into a diode of eight
 trigger NMOS units. The pseudo-supply and the relaxation core form one drawn cell, `core`
-(`layout/core.py`, 70.8 x 86.0 um, 6095 um2), with the replica and trigger pairs in two
+(`layout/core.py`, 74.1 x 86.0 um, 6376 um2), with the replica and trigger pairs in two
 common-centroid rows.
 
 ## Results
