@@ -224,6 +224,47 @@ code 16: 11.89 MHz at fs, 12.39 at tt, 12.68 at sf); the faster discharge below 
   the latch nodes carried 5 to 7 fF of wiring each. The trigger and latch were redrawn as one tight
   cluster (see the layout notes below).
 
+Discharge and low decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With four diode units the diode's resting level lay just below V_L, so C1 crawled past V_L at about
+2 mV/ns and the low decision took 15 to 20 ns. That part of the period does not depend on the code,
+so at ss, -20 C, 1.6 V code 31 reached only 10.95 MHz, and every millivolt that V_L moved with VCLK
+turned into period (supply 4.3 % at tt, 5.2 % at ss). The trials below are from untrimmed decks on
+the extracted core at ss, -20 C, 1.6 V, slow passives, code 31.
+
+- **A wider diode alone stalls.** With the device sizes edited in the extracted netlist (not
+  redrawn), the diode at twice its width with Rd of 6 um gave 11.72 MHz, at three times 11.60 MHz and
+  with Rd of 4 um 11.75 MHz. The undershoot grows as fast as the tail shortens, because the low
+  decision itself, Y slewing on the four pull-up currents, stays near 14 ns.
+- **More pull-up current shortens the low decision.** Six PMOS replica currents on Y in the
+  discharging phase gave 13.46 MHz and eight gave 14.81 MHz; V_L rises by n UT ln 1.5 and n UT ln 2.
+  Raising the NMOS currents of the charging phase to six as well collapsed the hysteresis (C1 confined
+  to 0.43 to 0.47 V and a period spread of 95 %), so only the discharging side was changed.
+- **The planted decoupling fault errored instead of failing.** With six pull-up currents and the old
+  Rb the loop bench's trip run at ss found V_H and V_L 1 mV apart under the fault (0.84 pF on VCLK),
+  its droop measure failed, and the fault check saw an error at ss rather than a missed margin. Rb
+  went from 1300 to 1430 um, which gives back the n UT ln 1.5 and brings the trip points at ss to 78
+  mV apart (82 mV before the change); the fault is then caught at ff and fs.
+- **Built.** Mdio is two 3.36 um fingers (eight units), Rd is 6 um, two more pull-up units sit beyond
+  the start-up detector outside the matched row (their mismatch moves V_L only by its logarithm), and
+  Rb is 1430 um. On the extracted core:
+
+  - ss, -20 C, 1.6 V: 12.76 MHz at code 31 and 9.86 MHz at code 16 (untrimmed bench), so code 31
+    sits about four mean steps above 12 MHz;
+  - code 16 at -20, 27 and 110 C: 12.01, 12.34 and 12.19 MHz at tt and 9.82, 10.06 and 9.89 MHz at
+    ss (terms bench). T2 at ss, -20 C went from 42.0 to 22.3 ns and the low decision from 20.1 to
+    13.8 ns, while the undershoot grew from 38 to 61 mV;
+  - supply change of 0.14, 1.21 and 2.85 % at tt and 0.17, 1.71 and 3.73 % at ss at codes 0, 16 and
+    31 (supply bench), so ss still misses the 3 %. At tt, code
+    31, VCLK still rises about 13 mV from 1.6 to 1.95 V and the discharging phase shortens from 18.6
+    to 16.6 ns with it (scratch untrimmed deck with Rb of 1300 um), which is most of what is left;
+  - the untrimmed error at ff, 110 C grew from 23.7 to 26.1 % (15.14 MHz at 1.95 V), and fs at -20 C
+    gives 11.29 and 11.45 MHz at 1.6 and 1.95 V (untrimmed bench);
+  - the loop margin is 51.4 degrees at ff, its worst corner (core sign-off);
+  - the startup bench gives 1.50 us at tt and 1.02 us at fs (both 27 C), against 3.10 and 3.02 us in
+    the sign-off run of the README. The other corners have not been rerun.
+
 Second cut: pseudo-supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -246,12 +287,35 @@ Second cut: pseudo-supply
   0.1 V overshoot at tt (scratch untrimmed deck).
 - **At fs, 110 C the drawn core does not start (open).** The start-up latch releases once the
   detector sees two Mp1 twins carry more than one replica current. On the extracted core at fs,
-  110 C it releases before IB has settled, and the loop then holds VCLK at 0.47 to 0.7 V with the
-  trigger stopped (terms bench and a scratch untrimmed deck; the schematic core started there).
-  One attempt: a reset that re-arms the latch whenever VCLK falls 50 mV below one twin against IB/4.
-  It made the start-up kick and the loop take turns, with a 40 % spread of the period and 18 to
-  30 uA of supply current, and was not kept. The next step is a detector that waits for IB itself
-  (a replica of the bias's own settled state) rather than for the pass device's current.
+  110 C it releases at 1.3 us, while the IB node is still 30 mV below its final 0.73 V, and VCLK then
+  falls from 0.85 to about 0.6 V and creeps up at 0.04 V/us with the trigger stopped and PH at 0.39 V
+  (the schematic core started there). A sense source in the pass device read 1.4 uA at VCLK = 0.61 V
+  rising to 3.3 uA at 0.70 V, so the stopped trigger and latch draw a crowbar current that grows
+  with VCLK, while the loop slews the pass gate only at IB/2 into CZ. The BD precharge sets the pass
+  device for about 1.9 uA, and the running clock at fs, 110 C needs more. Attempts, all on a scratch
+  untrimmed deck at fs, 110 C, 1.6 V, code 16, on the extracted core with six pull-up currents and
+  Rb of 1300 um, its sizes edited in the netlist:
+
+  - a reset that re-armed the latch whenever VCLK fell 50 mV below one twin against IB/4 made the
+    kick and the loop take turns (40 % spread of the period, 18 to 30 uA);
+  - BD of 1.6 pass devices (3.8 uA at release) released at 1.17 us and VCLK fell to 0.54 V;
+  - BD of 0.8 pass devices released at 0.89 us and VCLK fell to 0.54 V;
+  - twice the start-up sink current (12 uA) released at 0.94 us, with the IB node at 0.55 V;
+  - twice the detector's replica current released at 1.34 us, and the clock ran erratically at
+    VCLK = 0.71 to 0.77 V with 12.9 uA of supply current;
+  - an ideal 300 fF on KD released at 1.50 us with IB settled, and an ideal 1 pF at 2.65 us; in both
+    VCLK fell to 0.70 to 0.76 V after release;
+  - the detector kept armed after release, with KD low pulling GZ down through four replica currents:
+    the latch never set, and VCLK stayed at 0.86 V with the kick on and 17 uA drawn;
+  - BD of 1.6 pass devices with an ideal 300 fF on KD ran from 1.5 us, VCLK rising from 0.80 to
+    0.88 V by 5 us, at 8.0 uA;
+  - the same with the kit's capacitor in its place (a 5/5 pfet_01v8_lvt from KD to VCLK) and Rb of
+    1430 um released at 1.48 us, and VCLK fell to 0.55 V. The success above was luck of one point.
+
+  With Rb of 1430 um and nothing else changed the latch releases at 1.35 us and VCLK falls to
+  0.59 V. Waiting for IB alone does not cure it. The next step is a precharge of the pass gate sized for
+  the running clock's current at fs, 110 C, or a trigger and latch without the crowbar state at a low
+  VCLK.
 - **Headroom.** VCLK is 1.27 V at ss, -20 C, 1.6 V, 0.33 V below VDD (loop bench, schematic core).
 
 Terms of the period and the drift balance
@@ -829,6 +893,9 @@ stands in ``signoff/pending``.
   deck gave 10.94 MHz as drawn, 11.37 MHz with the diode's fingers twice as wide, 11.21 MHz at four
   times (the undershoot grows), and 11.70 MHz with twice the width and Rd halved; T2 still takes 37 %
   of the period there, most of it the low decision. None reaches 12 MHz with an LSB to spare alone.
+  The rework under "Discharge and low decision" (eight diode units, Rd of 6 um, six pull-up
+  currents) gives 12.76 MHz at code 31 there on the untrimmed bench; the clock bench has not been
+  rerun on it.
 - **settle.** At ss the clock never comes within 3 % of 12 MHz (cal above).
 - **untrimmed.** Three attempts and the design's figures are above; the fs points at 110 C fail
   with the start-up defect.
@@ -858,6 +925,9 @@ stands in ``signoff/pending``.
   gave 14.24 and 14.82 MHz (4.0 %). A wider diode helps the supply row and the frequency at code 31,
   but not enough alone, and its undershoot grows; not built in this cut. Attempts: the pseudo-supply loop
   rework (first cut), reading after settling, and the wider steering switches (scratch only).
+  The discharge rework brings tt to 0.14, 1.21 and 2.85 % and ss to 0.17, 1.71 and 3.73 % at codes
+  0, 16 and 31 (supply bench, extracted core), so the row is still missed at ss. ff, sf and fs have
+  not been rerun on it.
 - **startup.** 0.90 us at ff, 3.02 to 4.95 us elsewhere (aim 1.5 us, limit 2 us). The DAC gate
   line (0.86 to 2.32 us) and bias_ref (0.50 to 1.33 us) settle one after the other. Attempts: the
   faster DAC gate line (8.3 to 0.7 us for the DAC alone in the first cut), the pseudo-supply

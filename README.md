@@ -31,7 +31,7 @@ twin of the replica against four replica NMOS currents, in the discharging phase
 against six replica PMOS currents. Both trip points are then fixed offsets from the replica's own
 levels, and the hysteresis is IB Rb less n UT ln 6. C1 discharges through Rd into a diode of eight
 trigger NMOS units. The pseudo-supply and the relaxation core form one drawn cell, `core`
-(`layout/core.py`, 74.1 x 86.0 um, 6376 um2), with the replica and trigger pairs in two
+(`layout/core.py`, 74.1 x 90.1 um, 6678 um2), with the replica and trigger pairs in two
 common-centroid rows.
 
 ## Results
