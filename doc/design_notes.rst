@@ -262,8 +262,8 @@ the extracted core at ss, -20 C, 1.6 V, slow passives, code 31.
   - the untrimmed error at ff, 110 C grew from 23.7 to 26.1 % (15.14 MHz at 1.95 V), and fs at -20 C
     gives 11.29 and 11.45 MHz at 1.6 and 1.95 V (untrimmed bench);
   - the loop margin is 51.4 degrees at ff, its worst corner (core sign-off);
-  - the startup bench gives 1.50 us at tt and 1.02 us at fs (both 27 C), against 3.10 and 3.02 us in
-    the sign-off run of the README. The other corners have not been rerun.
+  - the startup bench gives 1.50 us at tt, 1.02 us at fs, 4.46 us at ss and 1.02 us at ff, against
+    3.10, 3.02, 4.95 and 0.90 us in the sign-off run of the README. sf has not been rerun.
 
 Second cut: pseudo-supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~
