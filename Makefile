@@ -66,9 +66,12 @@ check: kit rtl
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/check/$$(basename $$config .toml).log; done; exit $$status
 
-# calibration plots from the clock-bench waveforms of the last sign-off run
+# calibration plots from the clock-bench waveforms of the last sign-off run, and the core's layout
+# drawn with the kit's KLayout colours (PYTHON_EXE has the klayout module)
 CLOCK_RUNS := build/signoff/bandtrim_clock/spec/clock
-plots:
+PYTHON_EXE ?= python3
+plots: gds
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/core.gds doc/core_layout.png
 	PYTHONPATH=. $(PYTHON) tools/plot_calibration.py $(CLOCK_RUNS)/tt/clock.dat doc/calibration_tt.png \
 	  --title "Calibration at tt, 1.8 V, 27 C (clock bench)"
 	PYTHONPATH=. $(PYTHON) tools/plot_calibration.py $(CLOCK_RUNS)/ss/clock.dat doc/calibration_ss.png \
