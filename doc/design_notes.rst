@@ -80,6 +80,17 @@ Current reference
   IDAC/IB fall over the same range from 13.6 % to 8.4 % (bias_ref alone, nominal). The upper device
   runs at a few tens of millivolts and misses the DIBL of a single device. Neither was kept, because
   the drift balance rests on both slopes.
+- **Parallel mirror units cut the IB spread but slowed the start (not kept).** XMP1 and XMP2 as four
+  1.8/2 units each, with the IB output and the DAC twin as four units of 9.25/4 and 4.95/2 so that IB
+  and IDAC keep their nominal values, brought the IB sigma from 11.2 to 6.1 % and IDAC/IB from 3.8
+  to 2.0 % (bias_ref alone, tt, 27 C, 48 seeds; m with mult, so each instance keeps its one draw).
+  IB then rose 1.70 times from -20 to 110 C instead of 1.77, and the drift bench at tt read 3.73 %
+  against 3.52 %, with mid code at 11.58 MHz against 11.49 MHz (core before the discharge rework).
+  But GP carries four times the gate area: IB came within 1 % 1.08 us after EN instead of 0.39 us,
+  and on the startup bench at tt the clock fell slowly from 12.2 MHz at 1.2 us to 11.5 MHz at 6 us
+  with no start time found. A single 7.2/2 device per side in place of four units raised IB from 149
+  to 270 nA, because the L = 2 threshold depends on width (1.004 V at W = 1.8, 1.044 V at W = 7.2,
+  tt, 27 C).
 
 Trim DAC
 --------
@@ -984,91 +995,70 @@ The passives alone still put ss and ff beyond 20 % (design review R4), so the ro
 with these figures, and out_of_reach is asked for with the three attempts above. The fs points at
 110 C are a separate defect (the start-up at fs, 110 C, pseudo-supply notes).
 
+Rows closed in this cut
+-----------------------
+
+The figures are from the sign-off run named in the README (Results), on the extracted core.
+
+- **cal and settle at ss.** Code 31 reached only 10.73 MHz at ss, -20 C, 1.6 V, because about half
+  of the period there did not depend on the code. Attempts: (1) Rb from 2000 to 1300 um with the DAC
+  span widened to 0.36 to 1.6 (12.05 MHz on the schematic core); (2) the trigger redrawn as one tight
+  cluster; (3) 40 % more DAC current (11.37 MHz for 5.86 uA at tt); (4) Rb of 1000 um, which made ss
+  erratic; (5) the L = 2 DAC twin with nine reference units (10.73 MHz); (6) the discharge rework
+  (Discharge and low decision above). With (6) the clock calibrates to 0.06 to 2.08 % at every
+  corner (ss 0.52 % at code 27) and settles when done rises, 47.1 us after EN.
+- **cal_mismatch.** 0.28 to 1.09 % over the eight samples (codes 13 to 24).
+- **untrimmed_mismatch.** 10.42 to 13.35 MHz over the sixteen samples, worst 13.2 % (sample 2),
+  against 9.21 to 12.81 MHz and 23.3 % before. The rework added two pull-up units to the extracted
+  netlist, and the kit draws mismatch per instance in netlist order, so these are other draws of
+  the same distributions. The split below was taken before the rework, and the core set the row:
+  with a mismatch_factor parameter on one block's instance, which turns that block's draws off and
+  leaves the others' as they were, a scratch untrimmed deck at tt, code 16 gave, against the nominal
+  11.48 MHz:
+
+  - sample 7, -19.8 %: core alone -22.0 %, bias_ref +1.1 %, trim_dac +0.2 %. In the core-only run
+    T2 was 50.8 ns against 31.3 ns, VCLK 47 mV low and the floor of CHG 29 mV low.
+  - sample 4, -12.2 %: core -10.1 %, trim_dac -5.4 %, bias_ref +3.0 %.
+  - sample 13, -10.6 %: core -6.2 %, bias_ref -6.0 %, trim_dac +1.3 %.
+  - sample 2, +11.6 %: core +13.1 %, bias_ref -2.5 %, trim_dac +1.7 %.
+
+  Over those 16 samples IDAC/IB accounted for a sigma of 2.2 % of f, the DAC's charge current per
+  IDAC for 2.4 %, and IB with the core for 8.4 %, in 8.5 % all told. The faster discharge takes most
+  of T2's dependence on a few millivolts of V_L, VCLK and the low decision. The replica Mp1 and the
+  trigger's Mp4 and Mpu are still pfet_01v8_lvt at 0.84/1, about 12 mV of threshold sigma each.
+
 Rows still open
 ---------------
 
 The figures are from the sign-off run named in the README (Results), on the extracted core. Each row
 stands in ``signoff/pending``.
 
-- **cal at ss (-20 C, 1.6 V, slow passives) and cal_mismatch.** Code 31 reaches 10.73 MHz at ss and
-  10.49 MHz at tt sample 7. About half of the period at ss does not depend on the code (discharge
-  and both decisions; terms bench: T2 42 ns and a 13 ns high decision in a 111 ns period at code 16),
-  so the DAC's 1.6 times current span above code 16 buys only 1.19 times in frequency. At ss, 110 C
-  (cal_slow_hot) the clock trims to 1.1 % at code 31, with no LSB to spare. Attempts: (1) Rb from
-  2000 to 1300 um with the DAC span widened to 0.36 to 1.6 (12.05 MHz at ss, -20 C on the schematic
-  core); (2) the trigger redrawn as one tight cluster (the extracted clock at tt, code 16 from 8.83 to
-  10.9 MHz); (3) 40 % more DAC current (reference_units 5 and 6: 11.37 and 10.83 MHz at code 31 at
-  ss, -20 C, for 5.86 and 5.43 uA at tt); (4) Rb of 1000 um, which made ss erratic (800 um stopped the
-  clock); (5) the L = 2 DAC twin with reference_units = 9, the present design, 10.73 MHz. The lever
-  left is the code-independent part itself: a faster low decision and discharge (a wider discharge
-  diode and a shorter Rd, more trigger current), which changes the drawn core. On the extracted
-  netlist with device sizes edited (not redrawn), ss, -20 C, 1.6 V, slow passives, code 31, a scratch
-  deck gave 10.94 MHz as drawn, 11.37 MHz with the diode's fingers twice as wide, 11.21 MHz at four
-  times (the undershoot grows), and 11.70 MHz with twice the width and Rd halved; T2 still takes 37 %
-  of the period there, most of it the low decision. None reaches 12 MHz with an LSB to spare alone.
-  The rework under "Discharge and low decision" (eight diode units, Rd of 6 um, six pull-up
-  currents) gives 12.76 MHz at code 31 there on the untrimmed bench; the clock bench has not been
-  rerun on it.
-- **settle.** At ss the clock never comes within 3 % of 12 MHz (cal above).
-- **untrimmed.** Three attempts and the design's figures are above; the fs points at 110 C fail
-  with the start-up defect.
-- **untrimmed_mismatch.** 23.2 % at tt sample 7 (9.22 MHz); 16 samples from 9.22 to 12.66 MHz,
-  sigma 0.89 MHz (untrimmed bench, tt, with the larger DAC loop devices; 9.21 to 12.81 MHz and
-  0.94 MHz before). The core sets this row. A mismatch_factor parameter on one block's instance
-  turns that block's draws off and leaves the others' draws as they were, so a scratch untrimmed
-  deck at tt, code 16 splits each sample by block against the nominal 11.48 MHz:
-
-  - sample 7, -19.8 %: core alone -22.0 %, bias_ref +1.1 %, trim_dac +0.2 %. In the core-only run
-    T2 is 50.8 ns against 31.3 ns, VCLK 47 mV low and the floor of CHG 29 mV low.
-  - sample 4, -12.2 %: core -10.1 %, trim_dac -5.4 %, bias_ref +3.0 %.
-  - sample 13, -10.6 %: core -6.2 %, bias_ref -6.0 %, trim_dac +1.3 %.
-  - sample 2, +11.6 %: core +13.1 %, bias_ref -2.5 %, trim_dac +1.7 %.
-
-  Over the 16 samples, with the currents read in the same runs, IDAC/IB accounts for a sigma of
-  2.2 % of f, the DAC's charge current per IDAC for 2.4 %, and IB with the core for 8.4 %, in 8.5 %
-  all told. With bias_ref and trim_dac free of mismatch, sample 7 would still read 25 % below
-  12 MHz. The core's lever is the one named for cal at ss: a discharge that rests well below V_L,
-  so T2 stops following a few millivolts of V_L, VCLK and the low decision. The replica Mp1 and the
-  trigger's Mp4 and Mpu are pfet_01v8_lvt at 0.84/1, about 12 mV of threshold sigma each; the
-  same W/L on four times the area would halve it, at the cost of load on CHG and IB.
-- **supply.** 5.2 % at ss, 4.3 % at tt, 3.6 % at sf, 2.1 % at ff and 2.8 % at fs, read after
-  settling. At tt the change grows with code (0.34, 2.16 and 4.34 % at codes 0, 16 and 31). A
-  scratch deck at tt, 27 C, code 31 (extracted core) gave 13.84 and 14.38 MHz at 1.6 and 1.95 V: the
-  charge slope of CHG moved 1.3 % (6.87 to 6.96 V/us), the discharge slope 16 % (5.22 to 6.06 V/us),
-  and T2 went from 34.5 to 31.2 ns while T1 stayed at 37.8 to 38.3 ns. The DAC's common node sits
-  1.27 V high at 1.6 V, because the narrow 0.42/1 steering switches need a large VSG, but W = 2
-  switches took it 90 mV lower and left the change at 3.9 %, so the DAC's compliance is not the
-  cause. A sense source in series with the DAC's output switch read 1365 and 1384 nA into CHG while
-  charging, and 8 nA and none while discharging, against about 1.06 uA of discharge current, so the
-  DAC does not carry the change either. CHG averaged over the cycles, every 2 ns after PH rises,
-  follows the same curve at both supplies within 3 to 12 mV (0.699 to 0.457 V over 30 ns at 1.6 V),
-  but PH falls at 0.445 V at 1.6 V and at 0.451 V at 1.95 V. Near V_L the diode's discharge has
-  slowed to about 2 mV/ns, because its resting level lies just below V_L, so 6 mV of V_L (or of the
-  low decision) costs about 3 ns of a 72 ns period. The cause is this slow tail: it turns any
-  millivolt that V_L moves with VCLK (11 mV higher at 1.95 V) into period. The lever is the same as
-  for cal at ss: a discharge whose resting level lies well below V_L (a wider diode or a shorter Rd),
-  which steepens CHG at V_L and shortens T2. Tried only on the extracted netlist with device sizes
-  edited (not redrawn, not re-extracted), tt, 27 C, code 31, 1.6 and 1.95 V: the diode's two fingers
-  at twice their width gave 14.53 and 14.94 MHz (2.8 %); at four times, 14.35 and 14.69 MHz (2.4 %),
-  the floor of CHG falling from 0.444 to 0.405 V as the low decision lets it run past V_L; Rd halved
-  gave 14.24 and 14.82 MHz (4.0 %). A wider diode helps the supply row and the frequency at code 31,
-  but not enough alone, and its undershoot grows; not built in this cut. Attempts: the pseudo-supply loop
-  rework (first cut), reading after settling, and the wider steering switches (scratch only).
-  The discharge rework brings tt to 0.14, 1.21 and 2.85 % and ss to 0.17, 1.71 and 3.73 % at codes
-  0, 16 and 31 (supply bench, extracted core), so the row is still missed at ss. ff, sf and fs have
-  not been rerun on it.
-- **startup.** 0.90 us at ff, 3.02 to 4.95 us elsewhere (aim 1.5 us, limit 2 us). The DAC gate
-  line (0.86 to 2.32 us) and bias_ref (0.50 to 1.33 us) settle one after the other. Attempts: the
-  faster DAC gate line (8.3 to 0.7 us for the DAC alone in the first cut), the pseudo-supply
-  start-up latch, the bias start-up rework (about 60 kick sizings, a detector-ended kick, a boost kick,
-  cross-coupling capacitors) and five DAC slew schemes (trim DAC notes).
-- **idd_mismatch** (the project's own row). 6.70 uA at tt sample 5 (code 15); 4.98 to 6.70 uA over
-  the eight samples, 5.49 uA at tt without mismatch. The spread follows IB, not IDAC/IB: every
-  block's current scales with IB, whose sigma is 11 % (current reference notes), and at tt, code 16
-  the scratch untrimmed deck gives sample 5 an IB 28 % high and 6.87 uA. The lever is the 1.8/2
-  mirror diode XMP2 (8 % of IB alone), but a larger mirror at the same W/L changes IB's temperature
-  law and with it the drift balance (current reference notes). The clock bench was not rerun at
-  the eight samples after the DAC loop change, which moves no supply current (DAC alone, tt).
+- **untrimmed.** 26.2 % at ff, 110 C, 1.95 V (15.14 MHz) and 23.2 to 25.7 % at the other ff points;
+  ss now reads 16.7 to 18.0 %, and fs at 110 C has no clock (fs_hot_start). The three attempts
+  are above (Untrimmed frequency), and design review R4 shows that the passives alone put ff beyond
+  20 %. The discharge rework raised every corner (ff from 23.7 %). With ff 26.2 % high and ss
+  18.0 % low, the best centring would leave both near 21 %.
+- **supply.** 3.85 % at ss (codes 0, 16 and 31: 0.31, 1.82 and 3.85 %), 2.74 % at sf, 2.60 % at tt,
+  2.03 % at fs and 1.55 % at ff. Before the discharge rework a scratch deck at tt, 27 C, code 31 gave
+  13.84 and 14.38 MHz at 1.6 and 1.95 V: the charge slope of CHG moved 1.3 %, the discharge slope
+  16 %, and near V_L the discharge had slowed to about 2 mV/ns, so the 6 mV that V_L moved with VCLK
+  cost about 3 ns of a 72 ns period. W = 2 steering switches and a sense source on the DAC's output
+  showed that the DAC does not carry the change. What is left after the rework is VCLK, which still
+  rises about 13 mV from 1.6 to 1.95 V, with the decisions speeding up on it. Attempts: the
+  pseudo-supply loop rework (first cut), reading after settling, the wider steering switches
+  (scratch only), and the discharge rework (tt from 4.34 % to 2.60 %, ss from 5.18 % to 3.85 %).
+- **startup.** 1.52 us at tt, 1.29 us at fs and 1.04 us at ff, 5.15 us at sf, and at ss the clock
+  has not settled within 1 % when the 6 us run ends (aim 1.5 us, limit 2 us). bias_ref and the DAC
+  gate line settle one after the other. Attempts: the faster DAC gate line (8.3 to 0.7 us for the
+  DAC alone in the first cut), the pseudo-supply start-up latch, the bias start-up rework (about 60
+  kick sizings, a detector-ended kick, a boost kick, cross-coupling capacitors), five DAC slew
+  schemes (trim DAC notes), and the discharge rework, which brought tt from 3.10 to 1.52 us.
+- **idd_mismatch** (the project's own row). 6.34 uA at sample 5 (code 17) and 6.21 uA at sample 7
+  (code 14); 5.22 to 6.34 uA over the eight samples, 5.65 uA at tt without mismatch. The spread
+  follows IB, whose sigma is 11 % (bias_ref alone), and 8 % of it comes from the mirror diode XMP2.
+  Attempts: the stacked mirror (IB's temperature law moved), the parallel mirror units (the start
+  slowed), both in the current reference notes, and the DAC gate-loop devices, which move no supply
+  current.
 - **fs_hot_start** (the project's own row). See the pseudo-supply notes.
 - **simulation_budget** (the project's own row). See the simulation budget above.
 - **model_fit and drift_model.** The model is not built yet.

@@ -205,3 +205,8 @@ compares Mn4 with four replica PMOS currents. Both trip points are then fixed of
 replica's own levels, and V_L tracks at fs and sf. C1 discharges through Rd into a diode of trigger
 NMOS units, whose source reaches VSS through the switch. The pseudo-supply keeps the first cut's
 loop with a new start-up and compensation.
+
+After the review the discharging side was resized within the same trigger: six replica PMOS currents
+in place of four, so V_L sits at three times the replica's density, a diode of eight units, Rd of
+6 um and Rb of 1430 um (design notes, Discharge and low decision). The sizes were not reviewed
+again; the rows that judge them are cal, supply, drift and loop_margin.
