@@ -900,6 +900,16 @@ figure.
 - **The two configurations run side by side** in the project's test command, each into its own
   log, so the core's sign-off (about 4 minutes) no longer waits for the clock's.
 
+In the CI run of commit 72ead8f (README) with these settings, the thirteen whole-clock runs that
+shared the eight cores took 1000 to 1209 s of CPU each, and the two crossing rows' runs, which ran
+last with little beside them, 542 and 598 s. One core's figure is therefore about 9 to 10 minutes,
+and eight runs side by side slow each other down by about two times, so neither the 8 minutes a run
+nor the 30 minutes of CI (60 minutes, with ``make crossings`` running two decks beside it for 45 of
+them) is met. The row simulation_budget stays open. Attempts: the smaller DAC, the shorter tail
+(twice), trtol 3 in the clock bench, the shorter supply runs, and the configurations side by side.
+What is left is the step itself (every coarser setting moved the frequency by more than 0.1 %) and
+the number of whole-clock runs, fifteen, which the rows set.
+
 Calibration logic
 -----------------
 

@@ -9,7 +9,7 @@ cut and reviewed again (R8 to R12, m9), and the change to the relaxation core de
 failing case, its severity, the fix, and the run that covers it as that run exists in the project
 now. Runs are those of ``signoff/bandtrim_clock.toml`` and ``signoff/bandtrim_core.toml``; a row
 marked *pending* stands in ``signoff/pending`` with its figure. Figures in the Run column come from
-the CI run of commit f23143b given in the README (Results), unless a row names another run.
+the CI run of commit 72ead8f given in the README (Results), unless a row names another run.
 
 Serious findings
 ----------------
@@ -41,8 +41,8 @@ Serious findings
        12 MHz.
      - One square C1 plate of 151 fF, 0.35 um resistors, a DAC span of 0.36 to 1.6 times the code-16
        current, mid code set so that ss at -20 C reaches 12 MHz at code 31.
-     - clock bench: cal_slow_hot met (1.1 %, at code 31 with no LSB to spare), cal_fast_cold met
-       (0.9 %); cal *pending* at ss, -20 C (10.7 MHz at code 31 on the extracted core)
+     - clock bench: cal met at every corner (ss, -20 C: 0.52 % at code 27, after the discharge
+       rework); cal_slow_hot met (0.24 %, code 24), cal_fast_cold met (2.60 %, code 8)
    * - R4
      - The untrimmed row (20 %) is a certain miss at ff and at hot ss, because every kit resistor
        and the MIM move together in a res/cap corner.
@@ -51,12 +51,12 @@ Serious findings
    * - R5
      - res_high_po's tc1 and tc2 lower f by 4.8 % from 27 to 110 C with no lever to offset it.
      - A deliberate term, sized from the terms bench (R8).
-     - drift bench, row drift met (3.4 % at tt); drift_model *pending* (the model is not built yet)
+     - drift bench, row drift met (2.5 % at tt); drift_model *pending* (the model is not built yet)
    * - R6
      - At ss, -20 C, 1.6 V the pseudo-supply pass device had 10 mV of headroom.
      - VCLK at most 1.45 V there, at least 0.15 V across the pass device, at least 45 dB of
        rejection.
-     - loop bench prints vclk_v and headroom_v (1.27 V and 0.33 V at ss); supply bench, row supply
+     - loop bench prints vclk_v and headroom_v (1.28 V and 0.32 V at ss); supply bench, row supply
    * - R7
      - The loop bench had no valid operating point, and the trigger's switching current was not
        budgeted.
@@ -68,7 +68,7 @@ Serious findings
        3 %, while the cal row passes because ss runs cold and ff hot.
      - The span and mid code are chosen for those crossings, and both are rows of the project's own
        configuration.
-     - clock bench, rows cal_slow_hot and cal_fast_cold, both met (1.1 % and 0.9 %)
+     - clock bench, rows cal_slow_hot and cal_fast_cold, both met (0.24 % and 2.60 %)
    * - S2
      - The loop bench missed the heaviest trigger load, with CHG just below V_H in its charging
        state.
@@ -82,7 +82,7 @@ Serious findings
      - The DAC twin runs at half the IB output's length, so IDAC/IB falls about 0.12 %/K and the
        charge current rises no faster than the hysteresis; the remaining drift is the discharge
        phase. Sized from the terms bench, with the balance as equations in the design notes.
-     - drift bench, row drift met (3.4 % at tt, against 12.3 % in the first cut); terms bench
+     - drift bench, row drift met (2.5 % at tt, against 12.3 % in the first cut); terms bench
    * - R9
      - A 12 % share for T2, decisions and undershoot cannot hold at these currents.
      - The budget bounds how the share moves, not its size; the drift and supply rows judge it.
@@ -91,7 +91,7 @@ Serious findings
      - An IB-derived VLOW cannot also be low impedance.
      - VLOW is gone. C1 discharges into a diode of trigger NMOS units, whose current at V_L is a
        fixed multiple of the trigger's own reference at every process skew.
-     - terms bench (V_L and the undershoot at every corner); row cal met at fs (0.8 %); at fs,
+     - terms bench (V_L and the undershoot at every corner); row cal met at fs (2.1 %); at fs,
        110 C the drawn core does not start, *pending* as fs_hot_start
    * - R11
      - The loop bench could not run on the extracted core, and one of its points was unreal.
@@ -109,8 +109,8 @@ Serious findings
        19 ns at tt).
      - Rb from 2000 to 1300 um, a DAC span of 0.36 to 1.6 and 3.6 IREF at code 16, so ss at -20 C
        reaches 12 MHz at code 31. The trigger's wiring on the drawn core is kept under 1.5 fF a net.
-     - clock bench, row cal: met at tt, ff, sf and fs, *pending* at ss on the extracted core; terms
-       bench
+     - clock bench, row cal: met at every corner on the extracted core once the discharge side was
+       resized (below); terms bench
    * - C2
      - The start-up kick overshot VCLK to 1.55 V at tt and 1.57 V at ss, because the detector passed
        three slow mirror nodes.
@@ -180,8 +180,9 @@ Minor findings
    * - m9
      - The simulation budget was set at the wrong corner and total.
      - Measured at ff, 110 C: see the simulation budget in the design notes.
-     - CI log; the budget is *pending* as simulation_budget (15.9 to 24.9 minutes of wall time a
-       whole-clock run on the extracted core, 75 minutes for CI)
+     - CI log; the budget is *pending* as simulation_budget (1000 to 1209 s of CPU a
+       whole-clock run with eight on the eight cores, 542 and 598 s with little beside them; 60
+       minutes for CI)
 
 Findings of the first cut's waveforms
 -------------------------------------
@@ -191,7 +192,7 @@ The untrimmed bench of the first cut (commit c124894), read on C1 and PH over 5.
 - At tt the discharge phase was 28 to 32 % of the period, and the trigger flipped 10 to 15 ns after
   C1 settled a few millivolts past V_L. The second cut's breakdown is in C1 above.
 - At fs, V_L lay below VLOW's resting level, and the discharge took 67 to 80 % of the period. VLOW is
-  gone in the second cut, and fs calibrates (row cal, 0.8 %).
+  gone in the second cut, and fs calibrates (row cal, 2.1 %).
 - At tt the hysteresis rose 1.42 times from -20 to 110 C while the charge slope rose about 1.7
   times. The second cut's hysteresis follows IB Rb, so the charge current's rise cancels (R8).
 - The short benches read the clock from 3 us. They now read from 4.5 to 7.5 us, 24 periods or more.

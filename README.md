@@ -36,37 +36,40 @@ common-centroid rows.
 
 ## Results
 
-Figures from `bash .ci/run` in a fresh clone of commit f23143b with an empty HOME on this 8-core
-machine (2026-12-21, 75 minutes, exit 0). Every row of `signoff/bandtrim_clock.toml` ran on the
-extracted core with the other blocks as schematics. Verdicts: `SIGNOFF OPEN` for bandtrim_clock
+Figures from `bash .ci/run` in a fresh clone of commit 72ead8f with an empty HOME on this 8-core
+machine (2026-12-21, 60 minutes, exit 0). Every row of `signoff/bandtrim_clock.toml` ran on
+the extracted core with the other blocks as schematics. Verdicts: `SIGNOFF OPEN` for bandtrim_clock
 (every failure stands in `signoff/pending`), `SIGNOFF PASS` for bandtrim_core. Only `SIGNOFF PASS`
 is signed off, so the clock as a whole is not.
 
 | row | limit | result | status |
 |---|---|---|---|
-| cal (after calibration) | 3 % | 0.03 % sf, 0.28 % tt, 0.82 % fs, 2.13 % ff; 10.5 % at ss (code 31 reaches 10.73 MHz) | open at ss |
-| cal_slow_hot, cal_fast_cold | 3 % | 1.09 % (ss, 110 C, code 31), 0.89 % (ff, -20 C, code 10) | met |
-| cal_mismatch (8 samples) | 3 % | 0.06 to 1.53 %, and 12.6 % at sample 7 (code 31) | open |
-| settle | 50 us | 47.1 us at tt, ff, sf, fs; not settled at ss | open at ss |
-| idd (tt) | 6 uA | 5.49 uA at code 19 | met |
-| idd_mismatch (own row, 8 samples) | 6 uA | 4.98 to 6.70 uA | open |
-| drift (tt, code 18) | 5 % | 3.43 % | met |
-| supply | 3 % | 2.10 % ff, 2.84 % fs, 3.57 % sf, 4.34 % tt, 5.18 % ss | open |
-| untrimmed (code 16) | 20 % | 9.03 to 14.84 MHz, worst 24.7 % (ss, -20 C, 1.6 V); no clock at fs, 110 C | open (design review R4) |
-| untrimmed_mismatch (16 samples) | 20 % | 9.21 to 12.81 MHz, worst 23.3 % | open |
-| startup | 2 us | 0.90 us ff, 3.02 fs, 3.10 tt, 4.07 sf, 4.95 us ss | open |
-| loop_margin (extracted core) | 45 deg | 52.7 ff, 60.0 fs, 71.4 tt, 71.6 sf, 76.2 deg ss | met in both configurations |
-| jitter (stretch) | 0.3 % | 0.32 to 0.42 % | stretch, missed |
-| logic, flow | | logic bench passes; flow setup slack 17.19 ns, hold slack 0.154 ns (fast) | met |
+| cal (after calibration) | 3 % | 0.06 % tt (code 15), 0.43 % sf, 0.52 % ss (code 27), 0.65 % ff, 2.08 % fs | met |
+| cal_slow_hot, cal_fast_cold | 3 % | 0.24 % (ss, 110 C, code 24), 2.60 % (ff, -20 C, code 8) | met |
+| cal_mismatch (8 samples) | 3 % | 0.00 to 1.09 % (codes 13 to 24) | met |
+| settle | 50 us | 47.1 us at every corner (done rises once the clock is within 3 %) | met |
+| idd (tt) | 6 uA | 5.65 uA at code 15 | met |
+| idd_mismatch (own row, 8 samples) | 6 uA | 5.22 to 6.34 uA | open |
+| drift (tt, code 15) | 5 % | 2.53 % | met |
+| supply | 3 % | 1.55 % ff, 2.03 % fs, 2.60 % tt, 2.74 % sf, 3.85 % ss | open at ss |
+| untrimmed (code 16) | 20 % | tt, sf and fs at -20 C within 6.1 %, ss 16.7 to 18.0 %, ff 23.2 to 26.2 %; no clock at fs, 110 C | open (design review R4) |
+| untrimmed_mismatch (16 samples) | 20 % | 10.42 to 13.35 MHz, worst 13.2 % | met |
+| startup | 2 us | 1.04 us ff, 1.29 us fs, 1.52 us tt, 5.15 us sf; not settled within the 6 us run at ss | open |
+| loop_margin (extracted core) | 45 deg | 51.4 ff, 58.1 fs, 69.6 tt, 70.0 sf, 74.8 deg ss | met in both configurations |
+| jitter (stretch) | 0.3 % | 0.41 to 0.46 % | stretch, missed |
+| logic, flow | | logic bench passes; flow setup slack 17.19 ns, hold slack 0.154 ns (fast), no violations | met |
 | model_fit, drift_model | | the model is not built yet | open |
 
-The core (`layout/core.py`) is 70.84 x 86.04 um, 6095 um2, with Magic DRC clean, netgen LVS
-matched and both planted faults caught (bandtrim_core). In the CI run each whole-clock run (clock
-bench, one ngspice thread, EN through calibration to 55 us) took 15.9 to 24.9 minutes of wall time
-with up to ten runs sharing the eight cores, and the sign-off of bandtrim_clock took 71 minutes;
-the budget of 8 minutes a run and 30 minutes for CI is not met (`simulation_budget` in
-`signoff/pending`). The terms of the period at every corner and temperature are in
-`doc/design_notes.rst`.
+The core (`layout/core.py`) is 74.1 x 90.1 um, 6678 um2, with Magic DRC clean, netgen LVS matched
+and both planted faults caught (bandtrim_core). In the CI run each whole-clock run (clock bench,
+one ngspice thread, EN through calibration to 52 us) took 1000 to 1209 s of CPU time with eight
+runs sharing the eight cores, and 542 and 598 s for the two crossing rows' runs, which ran last
+with little beside them; the sign-off of bandtrim_clock took 59 minutes, with `make crossings`
+(two decks at a time) running beside it for 45 of them. The cores
+slow each other down by about two times (design notes, simulation budget), so the budget of 8
+minutes a run and 30 minutes for CI is not met (`simulation_budget` in `signoff/pending`). The
+terms of the period at every corner and temperature are in `doc/design_notes.rst`; they were taken
+before the discharge rework and have not been rerun on it.
 
 ## Setting up and testing
 
@@ -78,7 +81,8 @@ make check
 
 `make check` runs the unit tests (pytest) and then `signoff run` whole on every configuration in
 `signoff/` (`bandtrim_clock.toml` of kind models, `bandtrim_core.toml` of kind analog for the drawn
-core). `bash .ci/run` does both from a fresh clone and prints `signoff/pending`.
+core). The configurations run side by side, each into `build/check/NAME.log`, and the logs are
+printed once both have ended. `bash .ci/run` does both from a fresh clone and prints `signoff/pending`.
 
 The project needs these tools on the machine: `signoff` (the sign-off command; the last line of its
 output is the verdict, and only `SIGNOFF PASS` is signed off), ngspice 45 with its XSPICE code
@@ -92,12 +96,12 @@ core).
 | command | what it does |
 |---|---|
 | `make tables` | sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at L of 0.35 um and more into gm/ID, fT and inverter-delay tables in `tables/` (tt at 27 C, ss at -20 C, ff at 110 C) |
-| `make tb CORNER=ss VDD=1.6 TEMP=-20` | runs the whole clock on transistors (the extracted core) with the logic in d_cosim, from enable through calibration to about 7 us after done, and prints frequency, final code, settling time and current |
+| `make tb CORNER=ss VDD=1.6 TEMP=-20` | runs the whole clock on transistors (the extracted core) with the logic in d_cosim, from enable through calibration to about 4 us after done, and prints frequency, final code, settling time and current |
 | `make layout` | writes `build/gds/core.gds`, runs `signoff run signoff/bandtrim_core.toml` (Magic and KLayout DRC, netgen LVS, capacitance extraction, the loop bench on the extracted core at every corner) and then the untrimmed bench on the extracted core at tt |
 | `make crossings` | runs each block's shortest bench once, outside CI, at the crossings (ss at -20 C with passives high and low, ff at 110 C at 1.6 V with passives low, ff at 110 C with passives high) and writes `doc/crossings.rst` |
 | `make logic` | runs the logic's self-checking Icarus bench |
 | `make flow` | takes the logic through the stock OpenROAD flow on sky130hd and prints slack and violations |
-| `make plots` | draws the calibration plots from the clock-bench waveforms of the last sign-off run |
+| `make plots` | draws the core's layout (`doc/core_layout.png`, KLayout with the kit's colours) and the calibration plots from the clock-bench waveforms of the last sign-off run |
 | `make model`, `make sweep`, `make datasheet` | not built yet; each stops with an error and is listed in `signoff/pending` |
 
 `signoff sim signoff/bandtrim_clock.toml terms --corner ss` runs the terms bench, the designers'
