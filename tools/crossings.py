@@ -107,18 +107,18 @@ def main():
     arguments = parser.parse_args()
 
     def run(job):
-        name, block, deck, post = job
-        point = POINTS[name]
-        folder = ROOT / arguments.build / re.sub(r"\W+", "_", name).strip("_") / (block if post != "loop" else "loop")
+        name, block, deck, leaf, simulate = job
+        folder = ROOT / arguments.build / re.sub(r"\W+", "_", name).strip("_") / leaf
         folder.mkdir(parents=True, exist_ok=True)
         print(f"crossings: {block} {deck} at {name}", flush=True)
-        figures = run_loop(folder, point) if post == "loop" else run_deck(folder, deck, post, point)
-        return name, block, deck, figures
+        return name, block, deck, simulate(folder, POINTS[name])
 
     jobs = []
     for name in POINTS:
-        jobs += [(name, block, deck, post) for block, (deck, post) in DECKS.items()]
-        jobs.append((name, "core", "bandtrim/loop.py", "loop"))
+        for block, (deck, post) in DECKS.items():
+            jobs.append((name, block, deck, block,
+                         lambda folder, point, deck=deck, post=post: run_deck(folder, deck, post, point)))
+        jobs.append((name, "core", "bandtrim/loop.py", "loop", run_loop))
     with ThreadPoolExecutor(arguments.jobs) as pool:
         rows = list(pool.map(run, jobs))
 
