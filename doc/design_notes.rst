@@ -159,8 +159,8 @@ Trim DAC
   capacitor (unstable), a gate-line level detector (overshoot), and an approach from below (a 14 to
   90 uA surge and a second stable state). It is the larger part of the start-up row's miss.
 - **Span and mid code.** The second cut's decisions fix about a third of the period (see below), so
-  the DAC's current span must be wider than the frequency span. base_units = 9 gives I(0)/I(16) =
-  0.36 and I(31)/I(16) = 1.6. On the schematic core reference_units = 7 (I(16) = 3.6 IREF) let ss at
+  the DAC's current span must be wider than the frequency span. base_units = 9 gave I(0)/I(16) =
+  0.36 and I(31)/I(16) = 1.6, which later proved too coarse at ff (below). On the schematic core reference_units = 7 (I(16) = 3.6 IREF) let ss at
   -20 C, 1.6 V reach 12 MHz at code 31. The drawn core is slower (see the layout notes), and there
   ss at -20 C reached only 10.2 MHz at code 31 with the old DAC twin.
 - **A scratch deck overstated the reach at ss.** With the L = 2 twin a scratch deck at ss, -20 C,
@@ -179,9 +179,69 @@ Trim DAC
 - **The gate loop's copies set the DAC's mismatch.** I(16)/IREF had a sigma of 3.4 % (DAC alone,
   tt, 32 seeds), and the loop devices alone gave 4.3 %: XMERR, XMCOPY, XMSENSE and XMPULL were
   0.42/1, and the two m = 2 copies took one draw of a single device. At 0.84/2, with mult on the
-  copies, the sigma is 1.5 %. I(16) stays at 876 nA for 351 nA of IREF, and the current settles to
+  copies, the sigma was 1.5 %. I(16) stayed at 876 nA for 351 nA of IREF, and the current settled to
   1 % in 0.91 us from EN instead of 1.05 us (DAC alone, tt, 27 C). The drift bench at tt reads
   3.52 % (code 18, worst at -20 C) against 3.43 % before, and mid code 11.49 MHz (untrimmed bench).
+
+- **One step was over 3 % where ff trims.** With nine base units the DAC ran from 0.36 to 1.6
+  times I(16), so one step at codes 8 to 12 was 3.4 to 4.3 % of frequency. The search keeps the
+  highest code that counts 96 or less, so it can end a whole step below 12 MHz. At ff, 1.8 V, 90 C
+  it ended at code 8, 11.61 MHz, 3.25 % slow (clock bench, extracted core, the DAC of commit
+  e42c54d). cal had run at ff only at 1.95 V, 110 C and -20 C, where the trim landed away from the
+  count threshold; cal_fast_warm now runs between them.
+
+  Untrimmed runs at two codes of each point fit T = A/(9 + code) + b, where b is the part of the
+  period that the code does not move, to within 0.4 % at a third code (untrimmed bench, extracted
+  core, tt, ss and ff at -20, 27, 90 and 110 C and 1.6 and 1.95 V). For 12 MHz the clock needs 17.1
+  of those DAC units at ff, 27 C, 1.95 V and 35.6 at ss, -20 C, 1.6 V, 2.1 times more, because b
+  is 24 ns at the first point and 40 ns at the second. A linear DAC covers that span with its
+  smallest current at ff, where one step is (1 - b/T)/(base_units + code) of frequency. We took the
+  sizes from the fit by the worst calibrated error over temperature at both supplies of tt, ss and
+  ff, with the whole scale moved by up to 3 %: 28 base units against 15 reference units, so
+  I(0)/I(16) is 0.64 and I(31)/I(16) 1.34. ff then trims at codes 1 to 3, where one step is at most
+  2.6 % (fit), and ss at -20 C runs out of range at code 31, 1.4 % slow.
+
+  The first sizing, 16 reference and 4 diode units, gave the same current but a gate-loop gain of
+  16. The current overshot 1 to 1.8 % after enable, and tt took 2.22 us to start against 1.52 us
+  before (startup bench). Eight diode units set the gain to 7.5, and the start at tt takes 1.35 us.
+  The DAC now carries 82 units of gate area instead of 53, settles in 1.12 us at tt instead of
+  0.87 us, and draws 0.15 uA less (DAC bench, tt). With the narrower span the supply row is met at
+  every corner (1.60 to 1.96 %, supply bench). Code 31, where the change was largest, now carries
+  12 % less current; how the change divides within the period was not traced.
+
+  Clock bench by ``signoff sim`` on the extracted core, one run a point (nine base units: the CI
+  run of commit 72ead8f and the run above at ff, 1.8 V, 90 C; 28 base units: this design):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Point
+       - Nine base units
+       - 28 base units
+     * - tt, 1.8 V, 27 C
+       - 0.06 %, code 15
+       - 1.35 %, code 12
+     * - ss, 1.6 V, -20 C
+       - 0.52 %, code 27
+       - 1.42 %, code 31
+     * - ss, 1.6 V, 110 C
+       - 0.24 %, code 24
+       - 0.16 %, code 28
+     * - ff, 1.95 V, 110 C
+       - 0.65 %, code 9
+       - 0.32 %, code 3
+     * - ff, 1.95 V, -20 C
+       - 2.60 %, code 8
+       - 0.10 %, code 2
+     * - ff, 1.8 V, 90 C
+       - 3.25 %, code 8
+       - 0.51 %, code 2
+     * - sf, 1.8 V, 27 C
+       - 0.43 %
+       - 0.81 %, code 12
+     * - fs, 1.8 V, 27 C
+       - 2.08 %
+       - 0.06 %, code 16
 
 Level shifter
 -------------

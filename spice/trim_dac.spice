@@ -1,9 +1,9 @@
 .subckt trim_dac VDD VSS EN IREF CODE4 CODE3 CODE2 CODE1 CODE0 PH PHB CHG
-* base_units sets the span, I(0)/I(16) = base_units/(base_units + 16). reference_units sets I(16)
-* against IREF, 2.8 IREF at 9 units. On the drawn core ff, 110 C trims at code 9 and code 31 reaches
-* 12.76 MHz at ss, -20 C, 1.6 V. Seven units drew 6.0 uA at tt, because every unit draws at every
-* code; ten units save 0.05 uA more and put mid code 9 % low.
-.param base_units=9 reference_units=9 diode_units=4
+* base_units sets the span, I(0)/I(16) = base_units/(base_units + 16), and one step is
+* 1/(base_units + code) of the current. The clock needs 2.1 times more current at ss, -20 C, 1.6 V
+* than at ff, 27 C, 1.95 V, so ff trims at the lowest codes. 28 base units keep one step there at
+* most 2.6 % of frequency and still bring ss, -20 C to code 31. I(16) is 2.6 IREF.
+.param base_units=28 reference_units=15 diode_units=8
 
 * ENABLE
 XMENP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -28,7 +28,7 @@ XMBASE ABASE GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 
 XMBASEC COM CASCODE ABASE VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={base_units}
 
 * BIT 0
-* 12.5 nA at gm/ID 12 on 8.4 um2: unit sigma 2.1 % at tt (32 seeds, bit currents against the mean unit)
+* 21 nA at tt on 8.4 um2: unit sigma 1.7 % (DAC bench, 32 seeds, bit 0 against the mean step)
 XMU0_0 A0 GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * short cascodes on GATE hold the unit drains 0.16 to 0.36 V below VDD (ss to ff), in saturation
 XMC0 D0 CASCODE A0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -103,14 +103,16 @@ XMPHB VSS PHB COM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 
 * GATE LOOP
 * XMERR takes the part of IREF that the reference does not carry, a copy 4 times larger pulls GATE
-* down and XMDIO pulls it up. In balance XMERR carries diode_units/(4 reference_units) of IREF, 11 %,
-* a ratio of devices only. Keep the gain at 4: the drain charge of the long reference, moving with
-* GATE, looks like a missing current at IREF, and at a gain of 6 the loop already rings.
+* down and XMDIO pulls it up. In balance XMERR carries diode_units/(4 reference_units + diode_units)
+* of IREF, 12 %, a ratio of devices only. The drain charge of the long reference, moving with GATE,
+* looks like a missing current at IREF, so the loop rings at a copy gain of 6, and with 16 reference
+* and 4 diode units (a loop gain of 16) the current overshot 1 to 1.8 % after enable. Keep
+* 4 reference_units/diode_units near its 7.5.
 XMDIO ADIO GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units} mult={diode_units}
 XMDIOC GATE CASCODE ADIO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units}
-* 35 nA at tt with IREF 0.93 V below VDD (operating point at code 16).
+* 41 nA at tt with IREF 0.94 V below VDD (DAC bench, code 16).
 * The copy ratio carries straight into I(16)/IREF: at 0.42/1 the loop devices alone gave it a sigma
-* of 4.3 %, so they are 0.84/2, the same W/L on four times the area (1.5 % in all, 32 seeds at tt).
+* of 4.3 %, so they are 0.84/2, the same W/L on four times the area (1.9 % in all, 32 seeds at tt).
 XMERR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMCOPY COPY IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=2 mult=2
 XMCOPYC SENSE IREF COPY VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
