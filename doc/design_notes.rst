@@ -152,8 +152,8 @@ Trim DAC
 - **Supply and charge per phase.** L = 0.35 um cascodes hold I(16)/IREF within 0.24 % from 1.6 to
   1.95 V at ss; L = 1 um steering switches keep the charge per phase within -0.33 to -0.51 % of the
   static current at 12 MHz, against -0.9 to -1.3 % at L = 0.35 um.
-- **The DAC settles in 0.86 to 2.32 us, not 1 us** (DAC bench, with IREF flowing; 3.0 us at sf,
-  -20 C when IREF starts with it). The gain of 4 lets the gate line slew at only 0.3 to 0.6 V/us.
+- **The DAC settles in 0.95 to 1.56 us, not 1 us** (DAC bench at every corner at -20, 27 and
+  110 C, with IREF flowing; 0.85 to 1.80 us when IREF starts with it). The gain of 4 lets the gate line slew at only 0.3 to 0.6 V/us.
   Five attempts failed: a slew boost keyed on the error (overshoot, and states it could not leave),
   a short-reference kick (the two references differ by 9 to 25 % over the corners), a Miller lead
   capacitor (unstable), a gate-line level detector (overshoot), and an approach from below (a 14 to
@@ -184,15 +184,17 @@ Trim DAC
   3.52 % (code 18, worst at -20 C) against 3.43 % before, and mid code 11.49 MHz (untrimmed bench).
 
 - **One step was over 3 % where ff trims.** With nine base units the DAC ran from 0.36 to 1.6
-  times I(16), so one step at codes 8 to 12 was 3.4 to 4.3 % of frequency. The search keeps the
+  times I(16), so one step at codes 8 to 12 was 3.3 to 4.3 % of frequency at ff (fit below). The
+  search keeps the
   highest code that counts 96 or less, so it can end a whole step below 12 MHz. At ff, 1.8 V, 90 C
   it ended at code 8, 11.61 MHz, 3.25 % slow (clock bench, extracted core, the DAC of commit
   e42c54d). cal had run at ff only at 1.95 V, 110 C and -20 C, where the trim landed away from the
   count threshold; cal_fast_warm now runs between them.
 
   Untrimmed runs at two codes of each point fit T = A/(9 + code) + b, where b is the part of the
-  period that the code does not move, to within 0.4 % at a third code (untrimmed bench, extracted
-  core, tt, ss and ff at -20, 27, 90 and 110 C and 1.6 and 1.95 V). For 12 MHz the clock needs 17.1
+  period that the code does not move (untrimmed bench, extracted core, tt, ss and ff from -20 to
+  110 C at 1.6 and 1.95 V). Where we checked other codes (ff, 1.8 V, 90 C and ss, -20 C, 1.6 V) the
+  fit held to 0.6 %. For 12 MHz the clock needs 17.1
   of those DAC units at ff, 27 C, 1.95 V and 35.6 at ss, -20 C, 1.6 V, 2.1 times more, because b
   is 24 ns at the first point and 40 ns at the second. A linear DAC covers that span with its
   smallest current at ff, where one step is (1 - b/T)/(base_units + code) of frequency. We took the
@@ -202,15 +204,17 @@ Trim DAC
   2.6 % (fit), and ss at -20 C runs out of range at code 31, 1.4 % slow.
 
   The first sizing, 16 reference and 4 diode units, gave the same current but a gate-loop gain of
-  16. The current overshot 1 to 1.8 % after enable, and tt took 2.22 us to start against 1.52 us
-  before (startup bench). Eight diode units set the gain to 7.5, and the start at tt takes 1.35 us.
+  16. The current overshot 0.8 to 1.8 % after enable at tt, ss, ff and sf, and tt took 2.22 us to
+  start against 1.52 us before (startup bench). Eight diode units set the gain to 7.5, and the start
+  at tt takes 1.35 us. They also remove a surge at fs, present with nine base units, in which the
+  current rose to 2.2 times its final value after enable (overshoot now 0.2 %, DAC bench).
   The DAC now carries 82 units of gate area instead of 53, settles in 1.12 us at tt instead of
   0.87 us, and draws 0.15 uA less (DAC bench, tt). With the narrower span the supply row is met at
   every corner (1.60 to 1.96 %, supply bench). Code 31, where the change was largest, now carries
-  12 % less current; how the change divides within the period was not traced.
+  13 % less current; how the change divides within the period was not traced.
 
-  Clock bench by ``signoff sim`` on the extracted core, one run a point (nine base units: the CI
-  run of commit 72ead8f and the run above at ff, 1.8 V, 90 C; 28 base units: this design):
+  Clock bench on the extracted core, one run a point (nine base units: the CI run of commit
+  72ead8f and the run above at ff, 1.8 V, 90 C; 28 base units: the CI run of commit 4174208):
 
   .. list-table::
      :header-rows: 1
@@ -960,15 +964,14 @@ figure.
 - **The two configurations run side by side** in the project's test command, each into its own
   log, so the core's sign-off (about 4 minutes) no longer waits for the clock's.
 
-In the CI run of commit 72ead8f (README) with these settings, the thirteen whole-clock runs that
-shared the eight cores took 1000 to 1209 s of CPU each, and the two crossing rows' runs, which ran
-last with little beside them, 542 and 598 s. One core's figure is therefore about 9 to 10 minutes,
-and eight runs side by side slow each other down by about two times, so neither the 8 minutes a run
-nor the 30 minutes of CI (60 minutes, with ``make crossings`` running two decks beside it for 45 of
-them) is met. The row simulation_budget stays open. Attempts: the smaller DAC, the shorter tail
+In the CI run of commit 72ead8f with these settings, the thirteen whole-clock runs that shared the
+eight cores took 1000 to 1209 s of CPU each, and CI took 60 minutes, with ``make crossings`` running
+beside it. In the CI run of commit 4174208 (README) the sixteen whole-clock runs took 242 to 305 s
+of ngspice analysis time each with eight side by side, and CI took 18 minutes with nothing beside
+it, so both the 8 minutes a run and the 30 minutes of CI are met there. The old DAC's clock run at
+ff, 1.8 V, 90 C took 296 s on the same machine with eight runs beside it, so the DAC change does
+not account for the difference; the earlier run's machine was slower or more loaded. Attempts that took time off before: the smaller DAC, the shorter tail
 (twice), trtol 3 in the clock bench, the shorter supply runs, and the configurations side by side.
-What is left is the step itself (every coarser setting moved the frequency by more than 0.1 %) and
-the number of whole-clock runs, fifteen, which the rows set.
 
 Calibration logic
 -----------------
@@ -1039,9 +1042,9 @@ untrimmed deck's scratch copy on the schematic core, code 16, read from 4.5 to 7
      - 10.48 to 12.19 MHz
      - +25.5 % (ff, 110 C, 1.6 V) and -24.4 % (ss, -20 C, 1.6 V)
 
-Attempt C balances the two ends on the schematic core. The design now carries attempt C's
-reference_units = 9 together with the L = 2 DAC twin (current reference above), on the extracted
-core, and its sign-off run (README, Results) gives, at code 16:
+Attempt C balances the two ends on the schematic core. It was carried with the L = 2 DAC twin
+(current reference above) onto the extracted core, and the sign-off run of commit 72ead8f gave, at
+code 16:
 
 .. list-table::
    :header-rows: 1
@@ -1061,8 +1064,11 @@ core, and its sign-off run (README, Results) gives, at code 16:
      - 10.57 and 10.87 MHz at -20 C; no clock at 110 C
      - -24.7 % (ss, -20 C, 1.6 V) and +23.7 % (ff, 110 C, 1.95 V)
 
-The passives alone still put ss and ff beyond 20 % (design review R4), so the row stays pending
-with these figures, and out_of_reach is asked for with the three attempts above. The fs points at
+The DAC now has 28 base units against 15 reference units (trim DAC notes), sized for the step at
+ff rather than for mid code, and the sign-off run named in the README gives 14.8 to 16.7 % at ss
+and 26.2 to 29.2 % at ff. The passives alone still put ss and ff beyond 20 % (design review R4),
+so the row stays pending with these figures, and out_of_reach is asked for with the three attempts
+above. The fs points at
 110 C are a separate defect (the start-up at fs, 110 C, pseudo-supply notes).
 
 Rows closed in this cut
@@ -1075,11 +1081,18 @@ The figures are from the sign-off run named in the README (Results), on the extr
   span widened to 0.36 to 1.6 (12.05 MHz on the schematic core); (2) the trigger redrawn as one tight
   cluster; (3) 40 % more DAC current (11.37 MHz for 5.86 uA at tt); (4) Rb of 1000 um, which made ss
   erratic; (5) the L = 2 DAC twin with nine reference units (10.73 MHz); (6) the discharge rework
-  (Discharge and low decision above). With (6) the clock calibrates to 0.06 to 2.08 % at every
-  corner (ss 0.52 % at code 27) and settles when done rises, 47.1 us after EN.
-- **cal_mismatch.** 0.28 to 1.09 % over the eight samples (codes 13 to 24).
-- **untrimmed_mismatch.** 10.42 to 13.35 MHz over the sixteen samples, worst 13.2 % (sample 2),
-  against 9.21 to 12.81 MHz and 23.3 % before. The rework added two pull-up units to the extracted
+  (Discharge and low decision above). With (6) and the DAC of 28 base units the clock calibrates
+  to 0.06 to 1.42 % at every corner (ss 1.42 % at code 31) and settles when done rises, 47.1 us
+  after EN.
+- **cal_fast_warm.** 0.51 % at ff, 1.8 V, 90 C (code 2), from 3.25 % with nine base units (trim
+  DAC notes).
+- **supply.** 0.98 % at ff, 1.60 % at tt, 1.64 % at sf, 1.73 % at fs and 1.96 % at ss, met at every
+  corner since the DAC of 28 base units (trim DAC notes). Before it, 3.85 % at ss (code 31) and
+  2.60 % at tt; VCLK still rises about 13 mV from 1.6 to 1.95 V, with the decisions speeding up on
+  it.
+- **cal_mismatch.** 0.19 to 0.91 % over the eight samples (codes 9 to 27).
+- **untrimmed_mismatch.** 10.55 to 13.55 MHz over the sixteen samples, worst 12.9 % (sample 1),
+  against 9.21 to 12.81 MHz and 23.3 % before the discharge rework. The rework added two pull-up units to the extracted
   netlist, and the kit draws mismatch per instance in netlist order, so these are other draws of
   the same distributions. The split below was taken before the rework, and the core set the row:
   with a mismatch_factor parameter on one block's instance, which turns that block's draws off and
@@ -1103,32 +1116,24 @@ Rows still open
 The figures are from the sign-off run named in the README (Results), on the extracted core. Each row
 stands in ``signoff/pending``.
 
-- **untrimmed.** 26.2 % at ff, 110 C, 1.95 V (15.14 MHz) and 23.2 to 25.7 % at the other ff points;
-  ss now reads 16.7 to 18.0 %, and fs at 110 C has no clock (fs_hot_start). The three attempts
-  are above (Untrimmed frequency), and design review R4 shows that the passives alone put ff beyond
-  20 %. The discharge rework raised every corner (ff from 23.7 %). With ff 26.2 % high and ss
-  18.0 % low, the best centring would leave both near 21 %.
-- **supply.** 3.85 % at ss (codes 0, 16 and 31: 0.31, 1.82 and 3.85 %), 2.74 % at sf, 2.60 % at tt,
-  2.03 % at fs and 1.55 % at ff. Before the discharge rework a scratch deck at tt, 27 C, code 31 gave
-  13.84 and 14.38 MHz at 1.6 and 1.95 V: the charge slope of CHG moved 1.3 %, the discharge slope
-  16 %, and near V_L the discharge had slowed to about 2 mV/ns, so the 6 mV that V_L moved with VCLK
-  cost about 3 ns of a 72 ns period. W = 2 steering switches and a sense source on the DAC's output
-  showed that the DAC does not carry the change. What is left after the rework is VCLK, which still
-  rises about 13 mV from 1.6 to 1.95 V, with the decisions speeding up on it. Attempts: the
-  pseudo-supply loop rework (first cut), reading after settling, the wider steering switches
-  (scratch only), and the discharge rework (tt from 4.34 % to 2.60 %, ss from 5.18 % to 3.85 %).
-- **startup.** 1.52 us at tt, 1.29 us at fs and 1.04 us at ff, 5.15 us at sf, and at ss the clock
-  has not settled within 1 % when the 6 us run ends (aim 1.5 us, limit 2 us). bias_ref and the DAC
+- **untrimmed.** 29.2 % at ff, 110 C, 1.95 V (15.51 MHz) and 26.2 to 28.8 % at the other ff
+  points; ss reads 14.8 to 16.7 %, and fs at 110 C has no steady clock (fs_hot_start). The three
+  attempts are above (Untrimmed frequency), and design review R4 shows that the passives alone put
+  ff beyond 20 %. With ff 29.2 % high and ss 16.7 % low, the best centring would leave both near
+  22 %.
+- **startup.** 1.35 us at tt, 1.75 us at fs and 1.28 us at ff, 5.65 us at sf and 4.67 us at ss
+  (aim 1.5 us, limit 2 us). bias_ref and the DAC
   gate line settle one after the other. Attempts: the faster DAC gate line (8.3 to 0.7 us for the
   DAC alone in the first cut), the pseudo-supply start-up latch, the bias start-up rework (about 60
   kick sizings, a detector-ended kick, a boost kick, cross-coupling capacitors), five DAC slew
-  schemes (trim DAC notes), and the discharge rework, which brought tt from 3.10 to 1.52 us.
-- **idd_mismatch** (the project's own row). 6.34 uA at sample 5 (code 17) and 6.21 uA at sample 7
-  (code 14); 5.22 to 6.34 uA over the eight samples, 5.65 uA at tt without mismatch. The spread
+  schemes (trim DAC notes), and the discharge rework, which brought tt from 3.10 to 1.52 us. The
+  DAC of 28 base units, with the gate loop's gain at 7.5, took tt to 1.35 us and ss from no settled
+  clock within 6 us to 4.67 us, and fs from 1.29 to 1.75 us.
+- **idd_mismatch** (the project's own row). 6.16 uA at sample 5 (code 16) and 6.07 uA at sample 7
+  (code 11); 5.07 to 6.16 uA over the eight samples, 5.49 uA at tt without mismatch. The spread
   follows IB, whose sigma is 11 % (bias_ref alone), and 8 % of it comes from the mirror diode XMP2.
   Attempts: the stacked mirror (IB's temperature law moved), the parallel mirror units (the start
   slowed), both in the current reference notes, and the DAC gate-loop devices, which move no supply
   current.
 - **fs_hot_start** (the project's own row). See the pseudo-supply notes.
-- **simulation_budget** (the project's own row). See the simulation budget above.
 - **model_fit and drift_model.** The model is not built yet.

@@ -5,11 +5,12 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 specification and the plan. They worked concrete cases through it and reported only faults they could
 show. A second reading of the plan added three cases (S1 to S3). The plan was revised after the first
 cut and reviewed again (R8 to R12, m9), and the change to the relaxation core described in
-`Second cut of the core`_ was reviewed once more before it was built (C1 to C3). The table keeps each
+`Second cut of the core`_ was reviewed once more before it was built (C1 to C3). D1 was found later
+in a clock-bench run, not by a review. The table keeps each
 failing case, its severity, the fix, and the run that covers it as that run exists in the project
 now. Runs are those of ``signoff/bandtrim_clock.toml`` and ``signoff/bandtrim_core.toml``; a row
 marked *pending* stands in ``signoff/pending`` with its figure. Figures in the Run column come from
-the CI run of commit 72ead8f given in the README (Results), unless a row names another run.
+the CI run of commit 4174208 given in the README (Results), unless a row names another run.
 
 Serious findings
 ----------------
@@ -29,7 +30,7 @@ Serious findings
        level without current. Code bits steer unit drains. The logic opens the first gate only after
        the oscillator reports that it runs.
      - clock bench, rows cal_typ and cal; startup bench, row startup *pending* (the DAC settles in
-       0.9 to 2.3 us, see the design notes)
+       0.95 to 1.56 us, see the design notes)
    * - R2
      - A discharge to VSS multiplies the trigger delay by 20 to 35 into the period.
      - C1 discharges through Rd into a diode of trigger NMOS units, so it slows down near the low
@@ -39,10 +40,10 @@ Serious findings
    * - R3
      - At ss, -20 C, 1.6 V the passives put mid code at 0.77 times nominal and code 31 cannot reach
        12 MHz.
-     - One square C1 plate of 151 fF, 0.35 um resistors, a DAC span of 0.36 to 1.6 times the code-16
-       current, mid code set so that ss at -20 C reaches 12 MHz at code 31.
-     - clock bench: cal met at every corner (ss, -20 C: 0.52 % at code 27, after the discharge
-       rework); cal_slow_hot met (0.24 %, code 24), cal_fast_cold met (2.60 %, code 8)
+     - One square C1 plate of 151 fF, 0.35 um resistors and a DAC span of 0.64 to 1.34 times the
+       code-16 current. ss at -20 C ends at code 31.
+     - clock bench: cal met at every corner (ss, -20 C: 1.42 % at code 31); cal_slow_hot met
+       (0.16 %, code 28), cal_fast_cold met (0.10 %, code 2)
    * - R4
      - The untrimmed row (20 %) is a certain miss at ff and at hot ss, because every kit resistor
        and the MIM move together in a res/cap corner.
@@ -68,7 +69,8 @@ Serious findings
        3 %, while the cal row passes because ss runs cold and ff hot.
      - The span and mid code are chosen for those crossings, and both are rows of the project's own
        configuration.
-     - clock bench, rows cal_slow_hot and cal_fast_cold, both met (0.24 % and 2.60 %)
+     - clock bench, rows cal_slow_hot, cal_fast_cold and cal_fast_warm, all met (0.16, 0.10 and
+       0.51 %)
    * - S2
      - The loop bench missed the heaviest trigger load, with CHG just below V_H in its charging
        state.
@@ -91,7 +93,7 @@ Serious findings
      - An IB-derived VLOW cannot also be low impedance.
      - VLOW is gone. C1 discharges into a diode of trigger NMOS units, whose current at V_L is a
        fixed multiple of the trigger's own reference at every process skew.
-     - terms bench (V_L and the undershoot at every corner); row cal met at fs (2.1 %); at fs,
+     - terms bench (V_L and the undershoot at every corner); row cal met at fs (0.06 %); at fs,
        110 C the drawn core does not start, *pending* as fs_hot_start
    * - R11
      - The loop bench could not run on the extracted core, and one of its points was unreal.
@@ -107,8 +109,8 @@ Serious findings
      - The second cut could not reach 12 MHz at any corner: 36 ns of every period did not depend on
        the code (high decision 24.5 ns, discharge 15.8 ns, low decision 10.3 ns, undershoot recharge
        19 ns at tt).
-     - Rb from 2000 to 1300 um, a DAC span of 0.36 to 1.6 and 3.6 IREF at code 16, so ss at -20 C
-       reaches 12 MHz at code 31. The trigger's wiring on the drawn core is kept under 1.5 fF a net.
+     - Rb from 2000 to 1300 um and a wider DAC span and current, so that ss at -20 C reaches
+       12 MHz at code 31 (present sizes in the design notes). The trigger's wiring on the drawn core is kept under 1.5 fF a net.
      - clock bench, row cal: met at every corner on the extracted core once the discharge side was
        resized (below); terms bench
    * - C2
@@ -122,6 +124,10 @@ Serious findings
        margin toward 45 degrees.
      - The bench's IB follows a res_high_po like the reference's and its temperature law.
      - loop bench, row loop_margin
+   * - D1
+     - At ff, 1.8 V, 90 C calibration ended 3.25 % slow, one DAC step (4.3 %) below 12 MHz.
+     - 28 base units, so one step is at most 2.6 % where ff trims.
+     - clock bench, row cal_fast_warm met (0.51 %)
 
 Minor findings
 --------------
@@ -142,8 +148,8 @@ Minor findings
      - logic bench, row logic
    * - m2
      - One LSB is 2.1 % near code 0, where ff trims to.
-     - The comparison threshold centres the error band.
-     - clock bench at ff, row cal
+     - The DAC's base bounds the step where ff trims (D1). The threshold stays at 97 counts.
+     - clock bench at ff, rows cal, cal_fast_cold and cal_fast_warm
    * - m3
      - The jitter arithmetic was low by 3 times.
      - Corrected. The stretch row is expected unmet at the chosen current.
@@ -180,9 +186,8 @@ Minor findings
    * - m9
      - The simulation budget was set at the wrong corner and total.
      - Measured at ff, 110 C: see the simulation budget in the design notes.
-     - CI log; the budget is *pending* as simulation_budget (1000 to 1209 s of CPU a
-       whole-clock run with eight on the eight cores, 542 and 598 s with little beside them; 60
-       minutes for CI)
+     - CI log: 242 to 305 s of ngspice analysis time a whole-clock run with eight on the eight
+       cores, 18 minutes for CI
 
 Findings of the first cut's waveforms
 -------------------------------------
@@ -192,7 +197,7 @@ The untrimmed bench of the first cut (commit c124894), read on C1 and PH over 5.
 - At tt the discharge phase was 28 to 32 % of the period, and the trigger flipped 10 to 15 ns after
   C1 settled a few millivolts past V_L. The second cut's breakdown is in C1 above.
 - At fs, V_L lay below VLOW's resting level, and the discharge took 67 to 80 % of the period. VLOW is
-  gone in the second cut, and fs calibrates (row cal, 2.1 %).
+  gone in the second cut, and fs calibrates (row cal, 0.06 %).
 - At tt the hysteresis rose 1.42 times from -20 to 110 C while the charge slope rose about 1.7
   times. The second cut's hysteresis follows IB Rb, so the charge current's rise cancels (R8).
 - The short benches read the clock from 3 us. They now read from 4.5 to 7.5 us, 24 periods or more.

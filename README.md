@@ -36,40 +36,41 @@ common-centroid rows.
 
 ## Results
 
-Figures from `bash .ci/run` in a fresh clone of commit 72ead8f with an empty HOME on this 8-core
-machine (2026-12-21, 60 minutes, exit 0). Every row of `signoff/bandtrim_clock.toml` ran on
+Figures from `bash .ci/run` in a fresh clone of commit 4174208 with an empty HOME on this 8-core
+machine (2026-12-22, 18 minutes, exit 0). Every row of `signoff/bandtrim_clock.toml` ran on
 the extracted core with the other blocks as schematics. Verdicts: `SIGNOFF OPEN` for bandtrim_clock
 (every failure stands in `signoff/pending`), `SIGNOFF PASS` for bandtrim_core. Only `SIGNOFF PASS`
 is signed off, so the clock as a whole is not.
 
 | row | limit | result | status |
 |---|---|---|---|
-| cal (after calibration) | 3 % | 0.06 % tt (code 15), 0.43 % sf, 0.52 % ss (code 27), 0.65 % ff, 2.08 % fs | met |
-| cal_slow_hot, cal_fast_cold | 3 % | 0.24 % (ss, 110 C, code 24), 2.60 % (ff, -20 C, code 8) | met |
-| cal_mismatch (8 samples) | 3 % | 0.00 to 1.09 % (codes 13 to 24) | met |
+| cal (after calibration) | 3 % | 1.35 % tt (code 12), 0.81 % sf, 1.42 % ss (code 31), 0.32 % ff (code 3), 0.06 % fs | met |
+| cal_slow_hot, cal_fast_cold, cal_fast_warm | 3 % | 0.16 % (ss, 1.6 V, 110 C, code 28), 0.10 % (ff, 1.95 V, -20 C, code 2), 0.51 % (ff, 1.8 V, 90 C, code 2) | met |
+| cal_mismatch (8 samples) | 3 % | 0.19 to 0.91 % (codes 9 to 27) | met |
 | settle | 50 us | 47.1 us at every corner (done rises once the clock is within 3 %) | met |
-| idd (tt) | 6 uA | 5.65 uA at code 15 | met |
-| idd_mismatch (own row, 8 samples) | 6 uA | 5.22 to 6.34 uA | open |
-| drift (tt, code 15) | 5 % | 2.53 % | met |
-| supply | 3 % | 1.55 % ff, 2.03 % fs, 2.60 % tt, 2.74 % sf, 3.85 % ss | open at ss |
-| untrimmed (code 16) | 20 % | tt, sf and fs at -20 C within 6.1 %, ss 16.7 to 18.0 %, ff 23.2 to 26.2 %; no clock at fs, 110 C | open (design review R4) |
-| untrimmed_mismatch (16 samples) | 20 % | 10.42 to 13.35 MHz, worst 13.2 % | met |
-| startup | 2 us | 1.04 us ff, 1.29 us fs, 1.52 us tt, 5.15 us sf; not settled within the 6 us run at ss | open |
+| idd (tt) | 6 uA | 5.49 uA at code 12 | met |
+| idd_mismatch (own row, 8 samples) | 6 uA | 5.07 to 6.16 uA | open |
+| drift (tt, code 13) | 5 % | 2.82 % | met |
+| supply | 3 % | 0.98 % ff, 1.60 % tt, 1.64 % sf, 1.73 % fs, 1.96 % ss | met |
+| untrimmed (code 16) | 20 % | tt, sf and fs at -20 C within 4.7 %, ss 14.8 to 16.7 %, ff 26.2 to 29.2 %; no steady clock at fs, 110 C | open (design review R4) |
+| untrimmed_mismatch (16 samples) | 20 % | 10.55 to 13.55 MHz, worst 12.9 % | met |
+| startup | 2 us | 1.28 us ff, 1.35 us tt, 1.75 us fs, 4.67 us ss, 5.65 us sf | open |
 | loop_margin (extracted core) | 45 deg | 51.4 ff, 58.1 fs, 69.6 tt, 70.0 sf, 74.8 deg ss | met in both configurations |
-| jitter (stretch) | 0.3 % | 0.41 to 0.46 % | stretch, missed |
+| jitter (stretch) | 0.3 % | 0.41 to 0.44 % | stretch, missed |
 | logic, flow | | logic bench passes; flow setup slack 17.19 ns, hold slack 0.154 ns (fast), no violations | met |
 | model_fit, drift_model | | the model is not built yet | open |
 
+Calibration keeps the highest code that counts 96 or less in twelve reference periods, so it ends
+up to one DAC step below 12 MHz. The DAC's base of 28 units keeps that step at most 2.6 % of
+frequency at the low codes where ff trims (design notes, trim DAC).
+
 The core (`layout/core.py`) is 74.1 x 90.1 um, 6678 um2, with Magic DRC clean, netgen LVS matched
 and both planted faults caught (bandtrim_core). In the CI run each whole-clock run (clock bench,
-one ngspice thread, EN through calibration to 52 us) took 1000 to 1209 s of CPU time with eight
-runs sharing the eight cores, and 542 and 598 s for the two crossing rows' runs, which ran last
-with little beside them; the sign-off of bandtrim_clock took 59 minutes, with `make crossings`
-(two decks at a time) running beside it for 45 of them. The cores
-slow each other down by about two times (design notes, simulation budget), so the budget of 8
-minutes a run and 30 minutes for CI is not met (`simulation_budget` in `signoff/pending`). The
-terms of the period at every corner and temperature are in `doc/design_notes.rst`; they were taken
-before the discharge rework and have not been rerun on it.
+one ngspice thread, EN through calibration to 52 us) took 242 to 305 s of ngspice analysis time
+with eight runs sharing the eight cores, within the budget of 8 minutes a run, and the whole of CI
+took 18 minutes against the 30 we aim at. The terms of the period at every corner and temperature
+are in `doc/design_notes.rst`; they were taken before the discharge rework and have not been rerun
+on it.
 
 ## Setting up and testing
 
