@@ -117,7 +117,7 @@ undershoot. There is no VLOW in this design.
 | VDD, VSS | supply | 1.6 to 1.95 V | EN must be low while VDD ramps |
 | EN | input | VDD | high runs the clock and the calibration; low powers every block down to leakage and returns the code to 16 |
 | CODE4 to CODE0 | input | VDD | DAC code, driven by bandtrim_cal |
-| CLK_OUT | output | VDD | the clock, also the logic's clk_osc |
+| CLK_OUT | output | VDD | the clock, also the logic's clk_osc; the figures assume the logic's clock-gate input (dlclkp_1) and 20 fF, and more load adds C VDD f to the supply current |
 
 | logic port | direction | function |
 |---|---|---|
