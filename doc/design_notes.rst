@@ -153,16 +153,18 @@ Trim DAC
   1.95 V at ss; L = 1 um steering switches keep the charge per phase within -0.33 to -0.51 % of the
   static current at 12 MHz, against -0.9 to -1.3 % at L = 0.35 um.
 - **The DAC settles in 0.95 to 1.56 us, not 1 us** (DAC bench at every corner at -20, 27 and
-  110 C, with IREF flowing; 0.85 to 1.80 us when IREF starts with it). The gain of 4 lets the gate line slew at only 0.3 to 0.6 V/us.
-  Five attempts failed: a slew boost keyed on the error (overshoot, and states it could not leave),
-  a short-reference kick (the two references differ by 9 to 25 % over the corners), a Miller lead
-  capacitor (unstable), a gate-line level detector (overshoot), and an approach from below (a 14 to
-  90 uA surge and a second stable state). It is the larger part of the start-up row's miss.
+  110 C, with IREF flowing; 0.85 to 1.80 us when IREF starts with it). The gain of 4 lets the gate
+  line slew at only 0.3 to 0.6 V/us. Five attempts failed: a slew boost keyed on the error
+  (overshoot, and states it could not leave), a short-reference kick (the two references differ by
+  9 to 25 % over the corners), a Miller lead capacitor (unstable), a gate-line level detector
+  (overshoot), and an approach from below (a 14 to 90 uA surge and a second stable state). It is
+  the larger part of the start-up row's miss.
 - **Span and mid code.** The second cut's decisions fix about a third of the period (see below), so
   the DAC's current span must be wider than the frequency span. base_units = 9 gave I(0)/I(16) =
-  0.36 and I(31)/I(16) = 1.6, which later proved too coarse at ff (below). On the schematic core reference_units = 7 (I(16) = 3.6 IREF) let ss at
-  -20 C, 1.6 V reach 12 MHz at code 31. The drawn core is slower (see the layout notes), and there
-  ss at -20 C reached only 10.2 MHz at code 31 with the old DAC twin.
+  0.36 and I(31)/I(16) = 1.6, which later proved too coarse at ff (below). On the schematic core
+  reference_units = 7 (I(16) = 3.6 IREF) let ss at -20 C, 1.6 V reach 12 MHz at code 31. The drawn
+  core is slower (see the layout notes), and there ss at -20 C reached only 10.2 MHz at code 31
+  with the old DAC twin.
 - **A scratch deck overstated the reach at ss.** With the L = 2 twin a scratch deck at ss, -20 C,
   1.8 V gave 14.4 MHz at code 31 with reference_units = 7 and 13.4 MHz with 9 units, below 7 MHz at
   ff, 110 C, code 0 (extracted core). Its header took typical passives, while the sign-off ss corner
@@ -185,18 +187,17 @@ Trim DAC
 
 - **One step was over 3 % where ff trims.** With nine base units the DAC ran from 0.36 to 1.6
   times I(16), so one step at codes 8 to 12 was 3.3 to 4.3 % of frequency at ff (fit below). The
-  search keeps the
-  highest code that counts 96 or less, so it can end a whole step below 12 MHz. At ff, 1.8 V, 90 C
-  it ended at code 8, 11.61 MHz, 3.25 % slow (clock bench, extracted core, the DAC of commit
-  e42c54d). cal had run at ff only at 1.95 V, 110 C and -20 C, where the trim landed away from the
-  count threshold; cal_fast_warm now runs between them.
+  search keeps the highest code that counts 96 or less, so it can end a whole step below 12 MHz. At
+  ff, 1.8 V, 90 C it ended at code 8, 11.61 MHz, 3.25 % slow (clock bench, extracted core, the DAC
+  of commit e42c54d). cal had run at ff only at 1.95 V, 110 C and -20 C, where the trim landed
+  away from the count threshold; cal_fast_warm now runs between them.
 
   Untrimmed runs at two codes of each point fit T = A/(9 + code) + b, where b is the part of the
   period that the code does not move (untrimmed bench, extracted core, tt, ss and ff from -20 to
   110 C at 1.6 and 1.95 V). Where we checked other codes (ff, 1.8 V, 90 C and ss, -20 C, 1.6 V) the
-  fit held to 0.6 %. For 12 MHz the clock needs 17.1
-  of those DAC units at ff, 27 C, 1.95 V and 35.6 at ss, -20 C, 1.6 V, 2.1 times more, because b
-  is 24 ns at the first point and 40 ns at the second. A linear DAC covers that span with its
+  fit held to 0.6 %. For 12 MHz the clock needs 17.1 of those DAC units at ff, 27 C, 1.95 V and
+  35.6 at ss, -20 C, 1.6 V, 2.1 times more, because b is 24 ns at the first point and 40 ns at the
+  second. A linear DAC covers that span with its
   smallest current at ff, where one step is (1 - b/T)/(base_units + code) of frequency. We took the
   sizes from the fit by the worst calibrated error over temperature at both supplies of tt, ss and
   ff, with the whole scale moved by up to 3 %: 28 base units against 15 reference units, so
@@ -207,8 +208,8 @@ Trim DAC
   16. The current overshot 0.8 to 1.8 % after enable at tt, ss, ff and sf, and tt took 2.22 us to
   start against 1.52 us before (startup bench). Eight diode units set the gain to 7.5, and the start
   at tt takes 1.35 us. They also remove a surge at fs, present with nine base units, in which the
-  current rose to 2.2 times its final value after enable (overshoot now 0.2 %, DAC bench).
-  The DAC now carries 82 units of gate area instead of 53, settles in 1.12 us at tt instead of
+  current rose to 2.2 times its final value after enable (overshoot now 0.2 %, DAC bench). The DAC
+  now carries 82 units of gate area instead of 53, settles in 1.12 us at tt instead of
   0.87 us, and draws 0.15 uA less (DAC bench, tt). With the narrower span the supply row is met at
   every corner (1.60 to 1.96 %, supply bench). Code 31, where the change was largest, now carries
   13 % less current; how the change divides within the period was not traced.
@@ -970,8 +971,9 @@ beside it. In the CI run of commit 4174208 (README) the sixteen whole-clock runs
 of ngspice analysis time each with eight side by side, and CI took 18 minutes with nothing beside
 it, so both the 8 minutes a run and the 30 minutes of CI are met there. The old DAC's clock run at
 ff, 1.8 V, 90 C took 296 s on the same machine with eight runs beside it, so the DAC change does
-not account for the difference; the earlier run's machine was slower or more loaded. Attempts that took time off before: the smaller DAC, the shorter tail
-(twice), trtol 3 in the clock bench, the shorter supply runs, and the configurations side by side.
+not account for the difference; the earlier run's machine was slower or more loaded. Attempts that
+took time off before: the smaller DAC, the shorter tail (twice), trtol 3 in the clock bench, the
+shorter supply runs, and the configurations side by side.
 
 Calibration logic
 -----------------
@@ -1088,16 +1090,16 @@ The figures are from the sign-off run named in the README (Results), on the extr
   DAC notes).
 - **supply.** 0.98 % at ff, 1.60 % at tt, 1.64 % at sf, 1.73 % at fs and 1.96 % at ss, met at every
   corner since the DAC of 28 base units (trim DAC notes). Before it, 3.85 % at ss (code 31) and
-  2.60 % at tt; VCLK still rises about 13 mV from 1.6 to 1.95 V, with the decisions speeding up on
-  it.
+  2.60 % at tt, put down to VCLK rising about 13 mV from 1.6 to 1.95 V and the decisions speeding
+  up on it.
 - **cal_mismatch.** 0.19 to 0.91 % over the eight samples (codes 9 to 27).
 - **untrimmed_mismatch.** 10.55 to 13.55 MHz over the sixteen samples, worst 12.9 % (sample 1),
-  against 9.21 to 12.81 MHz and 23.3 % before the discharge rework. The rework added two pull-up units to the extracted
-  netlist, and the kit draws mismatch per instance in netlist order, so these are other draws of
-  the same distributions. The split below was taken before the rework, and the core set the row:
-  with a mismatch_factor parameter on one block's instance, which turns that block's draws off and
-  leaves the others' as they were, a scratch untrimmed deck at tt, code 16 gave, against the nominal
-  11.48 MHz:
+  against 9.21 to 12.81 MHz and 23.3 % before the discharge rework. The rework added two pull-up
+  units to the extracted netlist, and the kit draws mismatch per instance in netlist order, so these
+  are other draws of the same distributions. The split below was taken before the rework, and the
+  core set the row: with a mismatch_factor parameter on one block's instance, which turns that
+  block's draws off and leaves the others' as they were, a scratch untrimmed deck at tt, code 16
+  gave, against the nominal 11.48 MHz:
 
   - sample 7, -19.8 %: core alone -22.0 %, bias_ref +1.1 %, trim_dac +0.2 %. In the core-only run
     T2 was 50.8 ns against 31.3 ns, VCLK 47 mV low and the floor of CHG 29 mV low.

@@ -110,7 +110,8 @@ Serious findings
        the code (high decision 24.5 ns, discharge 15.8 ns, low decision 10.3 ns, undershoot recharge
        19 ns at tt).
      - Rb from 2000 to 1300 um and a wider DAC span and current, so that ss at -20 C reaches
-       12 MHz at code 31 (present sizes in the design notes). The trigger's wiring on the drawn core is kept under 1.5 fF a net.
+       12 MHz at code 31 (present sizes in the design notes). The trigger's wiring on the drawn core
+       is kept under 1.5 fF a net.
      - clock bench, row cal: met at every corner on the extracted core once the discharge side was
        resized (below); terms bench
    * - C2

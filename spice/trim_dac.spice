@@ -106,11 +106,11 @@ XMPHB VSS PHB COM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.
 * down and XMDIO pulls it up. In balance XMERR carries diode_units/(4 reference_units + diode_units)
 * of IREF, 12 %, a ratio of devices only. The drain charge of the long reference, moving with GATE,
 * looks like a missing current at IREF, so the loop rings at a copy gain of 6, and with 16 reference
-* and 4 diode units (a loop gain of 16) the current overshot 1 to 1.8 % after enable. Keep
+* and 4 diode units (a loop gain of 16) the current overshot 0.8 to 1.8 % after enable. Keep
 * 4 reference_units/diode_units near its 7.5.
 XMDIO ADIO GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units} mult={diode_units}
 XMDIOC GATE CASCODE ADIO VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 m={diode_units}
-* 41 nA at tt with IREF 0.94 V below VDD (DAC bench, code 16).
+* 41 nA at tt by that ratio, with IREF at 351 nA and 0.94 V below VDD (DAC bench, code 16).
 * The copy ratio carries straight into I(16)/IREF: at 0.42/1 the loop devices alone gave it a sigma
 * of 4.3 %, so they are 0.84/2, the same W/L on four times the area (1.9 % in all, 32 seeds at tt).
 XMERR IREF IREF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.244 as=0.244 pd=2.26 ps=2.26
